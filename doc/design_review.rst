@@ -1,0 +1,241 @@
+============================================
+Design review of the amplitude stage (DCA)
+============================================
+
+1. Scope
+========
+
+This table carries every finding of the architecture review (R1 to R28) and the
+cases of the second review of the plan (C1 to C4) into the project. Each row
+names the failing case, its severity, what the first cut does about it, and the
+test, run or pending row that covers it. Figures come from the sign-off run of
+``signoff run signoff/dca.toml`` unless a row names another command. The first
+cut and its figures are described in ``doc/first_cut.rst``.
+
+2. Findings
+===========
+
+The findings of the architecture review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - First cut
+     - Covered by
+   * - R1
+     - high
+     - A whole number of diode-connected units cannot give the unit current
+       from IBIAS, and a diode's VDS differs from the units' by 0.1 to 0.2 V.
+     - The reference is three unit devices fed by IBIAS = 54 µA (18 µA a
+       unit). Its drain is held at the units' VDS by a replica of the
+       segment and the tail switch, closed by a follower loop.
+     - ``tests/fullscale.test`` runs ``bench/levels.sp`` at tt and requires
+       the array current within 1 % of IBIAS / 3 × 255. The swing row runs
+       at ss and at ss_cold.
+   * - R2
+     - high
+     - At code 0 the tail floats, so the first code after a long code 0
+       settles slowly.
+     - Each off segment's tail is held by its PMOS clamp.
+     - The step sequence starts from a long-held code 0 (0→43) and holds
+       code 0 for 1 ns before 0→255.
+   * - R3
+     - high
+     - The tail carries the unit drains through the switches; the budget
+       left them out.
+     - The dump replica holds the unit drains at the tail level. The unit
+       drains sit within 1 mV of the reference drain at tt.
+     - Step bench at the six corners on the schematic.
+   * - R4
+     - high
+     - Inverter-driven switch gates cross at VDD/2, so both switches are
+       nearly off at a major carry.
+     - Make-before-break drivers: both switch gates rise fast and fall
+       slowly.
+     - Step bench cases 127→128 and 128→127 (row ``settling_carry``).
+   * - R5
+     - medium
+     - A first crossing of the 90 % level reads a glitch before the edge as
+       a negative settling time.
+     - t90 is the last exit from the band after the last bit edge, measured
+       at the D pins.
+     - ``tests/measure.test`` cases t90-1.4 (glitch before the edge reads
+       slow), t90-1.5 (unsettled step reads the whole hold) and step-6.x
+       (missing or garbled input fails).
+   * - R6
+     - high
+     - τmin over an unbounded sample count shrinks to the search grid.
+     - Not built. The envelope study comes with its own issue.
+     - Pending row ``envelope:tau_min``.
+   * - R7
+     - high
+     - The lv array leaks about 1 µA in power-down at ff_hot.
+     - A thick-oxide PMOS header (3000 µm of sg13_hv_pmos) cuts the loads,
+       the dump replicas, the clamp source and the drivers.
+     - Supply bench at the six corners and over 40 samples (rows
+       ``powerdown_current`` and ``powerdown_current_mc``).
+   * - R8
+     - high
+     - Flat transients of the full array overrun the CI budget.
+     - The schematic scales every unit slice with ``m``, so a bench
+       simulates about 180 devices.
+     - The CPU-time table of the README.
+   * - R9
+     - medium
+     - CACE corner placeholders rewritten as parameters stop ngspice.
+     - Not built. The decks are plain ngspice decks for now.
+     - Pending row ``cace:datasheet``.
+   * - R10
+     - medium
+     - A drawn-only open switch fails LVS first, and low-bit open switches
+       escape the swing row.
+     - Not built. Faults come with the sizer and the array layout.
+     - Pending rows ``faults:*``.
+   * - R11
+     - high
+     - The gate-drain feed-through at 4 GHz makes DNL(1) about −1 LSB.
+     - Cross-coupled dummy NMOS neutralisers of half the pair width.
+     - Rows ``dnl_rf`` and ``carrier_leakage``, and the study without the
+       neutralisers in ``doc/first_cut.rst``.
+   * - R12
+     - high
+     - 0→127 and the off cells' drain level were left out of the turn-on
+       figure.
+     - The step sequence holds 0→127.
+     - Step bench.
+   * - R13
+     - medium
+     - The topology could be chosen on settling alone.
+     - The choice is the subject of the next topology issue.
+     - Pending row ``dca:topology``.
+   * - R14
+     - medium
+     - Twelve holds of 0.3 ns overrun the budget.
+     - Holds of 0.25 ns, 2 ps maximum step, one transient.
+     - README time table.
+   * - R15
+     - high
+     - B-clamp's drive fell to 0.57 V in the cold.
+     - The clamp node is held VX below VDDH by a flipped-voltage follower,
+       so the clamp's gate drive stays near 0.8 V.
+     - Step bench at the six corners, ss_cold and ff_hot_low included.
+   * - R16
+     - high
+     - A MIM neutraliser at its corners leaves DNL(1) at −0.4 to −0.7 LSB.
+     - Dummy lv NMOS neutralisers.
+     - Row ``dnl_rf`` at the six corners.
+   * - R17
+     - high
+     - The static op cannot see the bursts' gate charge.
+     - Burst bench through the block's own drivers.
+     - Row ``active_current``; it needs τmin (pending).
+   * - R18
+     - medium
+     - 100 pF of bias decoupling costs area and wake-up time.
+     - 20 pF on the unit bias and 16 pF on the clamp node, as NMOS
+       capacitors.
+     - Area and wake-up in ``doc/first_cut.rst``.
+   * - R19
+     - high
+     - The follower's sink and M1 fell into triode and the level dropped.
+     - The follower's sink is its own diode leg (4/0.5 µm); the level is set
+       by an error amplifier against VX.
+     - ``bench/levels.sp`` at the six corners in ``doc/first_cut.rst``.
+   * - R20
+     - high
+     - At ff_hot the pair is 48 mV into triode at full code.
+     - 120 Ω loads.
+     - Pair margin at the six corners in ``doc/first_cut.rst``.
+   * - R21
+     - medium
+     - Driver self-load and the follower's current were missing from the
+       burst budget.
+     - Counted by the burst bench.
+     - Row ``active_current``.
+   * - R22
+     - high
+     - The clamp level moved with the resistor corner and let the off pairs
+       conduct.
+     - R1 and R2 of the clamp source are equal rppd devices, so the level
+       is VX at every resistor corner.
+     - Clamp level at the six corners in ``doc/first_cut.rst``.
+   * - R23
+     - high
+     - Unequal pair fingers left +0.06 to +0.12 LSB at the MSB carry.
+     - Every segment is made of the same 0.6 µm finger.
+     - Rows ``dnl_systematic``, ``dnl_rf`` and ``dnl``.
+   * - R24
+     - high
+     - The diode reference made the array 9 % heavy at ff.
+     - Matched replica reference (R1).
+     - ``tests/fullscale.test`` at tt and the swing and supply rows.
+   * - R25
+     - medium
+     - Grounding the mirror gate in power-down throws the bias charge away.
+     - Power-down opens only the switch between the reference and the unit
+       bias, so NBIAS keeps its charge.
+     - Wake bench after a short and a long power-down, in
+       ``doc/first_cut.rst``.
+   * - R26
+     - medium
+     - An open switch of bit 5 leaves 306 mVpp.
+     - Not built (faults).
+     - Pending row ``faults:open_low_switch``.
+   * - R27
+     - high
+     - Ideal loads and an unbudgeted mirror error left the ff_hot swing at
+       301 mVpp.
+     - Kit rppd loads and the header in every deck; swing sampled at tt and
+       ff_hot.
+     - Rows ``swing`` and ``swing_mc``.
+   * - R28
+     - high
+     - A clamp level 10 % high gave 83.5 ps at ff_hot_low, and the level
+       had no tolerance budget.
+     - VX is an input from the bias generator with a stated tolerance of
+       ±10 mV; the step bench runs at both ends.
+     - Step runs at VX = 0.29 V and 0.31 V at ss_cold and ff_hot_low in
+       ``doc/first_cut.rst``.
+
+3. Cases of the second review
+=============================
+
+The cases of the second review of the plan are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 30 32
+
+   * - ID
+     - Case
+     - Outcome
+     - Covered by
+   * - C1
+     - The −10 dB bandwidth condition behind τmin has two readings, and
+       the loose one sets τmin to 0.262 ns on channel 15.
+     - Not built. The rule goes into the envelope study: the −10 dB
+       bandwidth is a lower bound, so only the mask sets τmin, and channel
+       15 must give about 0.21 ns.
+     - Pending row ``envelope:tau_min``.
+   * - C2
+     - Bits 0 to 2 switch only inside large steps, so their settling is
+       invisible.
+     - Fixed. The step sequence holds 0→1→0→2→0→4→0, and these steps count
+       in ``settle_pct``.
+     - Step bench figures ``t90_0_1_ps`` to ``t90_4_0_ps``.
+   * - C3
+     - The settling budget left out the block's own drivers.
+     - Fixed in the bench. t90 starts at the 50 % point of the last bit edge
+       at the D pins, and the drivers are the block's own. The drivers take
+       40 to 60 ps of the step at tt.
+     - Step bench; ``doc/first_cut.rst`` section 4.
+   * - C4
+     - No run skews PMOS against NMOS, though the clamp depends on their
+       ratio.
+     - Run once outside CI at sf and fs, low supply at hot and cold and high
+       supply at hot, with the step and swing benches.
+     - ``doc/first_cut.rst`` section 7 and pending row ``crossings:sf_fs``.

@@ -1,0 +1,45 @@
+# HANDAS amplitude stage on IHP SG13G2
+
+## 1. Design
+
+The digitally controlled amplitude stage (DCA) sets the envelope of an impulse-radio UWB pulse. It is a resistively loaded NMOS differential pair split into eight binary-weighted segments that share 120 Ω loads. Each segment sits over its bit's current cell of 18 µA units, and a PMOS clamp holds the tail of an off segment 0.30 V below the supply. The schematic is `netlist/dca.spice`. Its first central cells, the unit current source and the unit steering-switch pair, are drawn in `layout/draw.py`. The benches in `bench/` measure every row of the specification, which is locked in `signoff/dca.limits.toml`. `doc/first_cut.rst` reports the first cut against that specification.
+
+## 2. Use
+
+The project is built and signed off from a clean clone with two commands. The first builds every layout and netlist from source and runs the sign-off, and the second runs the project's own tests.
+
+```
+make signoff
+make test
+```
+
+`make sim BENCH=swing` runs one bench alone at the typical corner in `build/sim/`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/dca.toml` means that the stage is signed off. A last line of `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, which lists each open row, cell and fault with its reason.
+
+## 3. Tools
+
+The tools that the project needs are listed in the following table. All of them are on the machine, and `.ci/run` installs the Debian packages that are missing.
+
+| Tool | Use |
+|---|---|
+| signoff | sign-off of the specification: DRC, LVS, extraction, benches over corners and mismatch |
+| ngspice | benches, with the kit's OSDI models |
+| KLayout | drawing the layout from SG13_dev PCells, and the kit's DRC |
+| Magic, netgen | extraction and LVS inside signoff |
+| xschem | schematic capture, from the next issues on |
+| Tcl 8.6 with tcllib | bench measurements, stimulus generation and tests (tcltest) |
+| GNU make | the build |
+
+The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`, and every tool runs with `PDK=ihp-sg13g2`.
+
+## 4. Repository
+
+The folders follow the flow, as the following table shows.
+
+| Folder | Contents |
+|---|---|
+| `netlist/` | schematic of the stage and its cells (SPICE) |
+| `bench/` | ngspice benches, their shared harness, stimulus generator and measurement program |
+| `layout/` | KLayout driver that draws the cells |
+| `signoff/` | sign-off configuration, the locked specification and the open items |
+| `tests/` | Tcl tests, with `cases/` for inputs written here and `fixtures/` for files from elsewhere |
+| `doc/` | first-cut report and the project's design review |
