@@ -23,10 +23,10 @@ XMP3  GD D   VDDH VDDH sg13_lv_pmos w=1.50u l=0.13u ng=1 m=1
 XMN4  GC ND  VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
 XMP4  GC ND  VDDH VDDH sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1
 
-* gates held low in power-down
+* switch gates held low in power-down; the clamp's gate needs no pull-down,
+* because the clamp node is unpowered then
 XMPDT GT PD  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMPDD GD PD  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMPDC GC PD  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 .ends dca_driver
 
 * ----------------------------------------------------------------------------
@@ -49,8 +49,7 @@ XDRV   D    GT    GD    GC PD VDDH VSS   dca_driver m={weight}
 .subckt dca_segment INP INN CMI OUTP OUTN TAIL DUMP VDDH VSS
 XMP    OUTN INP TAIL VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 XMN    OUTP INN TAIL VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
-XMDP   VDDH CMI DUMP VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
-XMDN   VDDH CMI DUMP VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+XMD    VDDH CMI DUMP VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=2
 .ends dca_segment
 
 * ----------------------------------------------------------------------------
