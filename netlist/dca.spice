@@ -44,12 +44,13 @@ XDRV   D    GT    GD    GC PD VDDH VSS   dca_driver m={weight}
 * Output segment with its dump replica, one unit weight
 * ----------------------------------------------------------------------------
 * The dump replica sits at the input common mode, not on the inputs, so it
-* does not load the carrier source.
+* does not load the carrier source.  It is two of the pair's fingers as one
+* device, because an instance's m replaces the m of the devices inside.
 
 .subckt dca_segment INP INN CMI OUTP OUTN TAIL DUMP VDDH VSS
 XMP    OUTN INP TAIL VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 XMN    OUTP INN TAIL VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
-XMD    VDDH CMI DUMP VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=2
+XMD    VDDH CMI DUMP VSS sg13_lv_nmos w=1.20u l=0.13u ng=2 m=1
 .ends dca_segment
 
 * ----------------------------------------------------------------------------
