@@ -83,6 +83,7 @@ $(STUDY)/dca_noneut.spice: netlist/dca.spice netlist/dca_unit.spice netlist/dca_
 studies: $(STUDY)/dca_noneut.spice
 	for corner in $(CORNERS); do $(MAKE) -s sim BENCH=levels CORNER=$$corner; done
 	$(MAKE) -s sim BENCH=wake
+	$(MAKE) -s sim BENCH=driver
 	$(MAKE) -s sim BENCH=dnlrf NETLIST=$(STUDY)/dca_noneut.spice TAG=noneut
 	$(MAKE) -s sim BENCH=leak NETLIST=$(STUDY)/dca_noneut.spice TAG=noneut
 	for corner in ss_cold ff_hot_low; do for vx in 0.29 0.31; do \

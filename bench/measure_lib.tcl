@@ -634,10 +634,12 @@ proc ::measure::logic_edges {time vdd values} {
 # Start-up runs from time 0 to the first power-down; wake-up from each
 # falling PD edge to the next rising one.  Both settle into 1 % of the
 # output's value at 99 % of their window, which stays clear of the next
-# edge.  Entry ends when the supply current stays below 1 uA.
+# edge.  Entry ends when the supply current stays below 1 uA.  The droop of
+# NBIAS compares its value just before power-down with the value at 99 % of
+# the power-down window.
 proc ::measure::wake_figures {time vod vdd pd nbias idd} {
     lassign [logic_edges $time $vdd $pd] rising falling
-    if {![llength $rising] || ![llength $falling]} {
+    if {![llength $rising]} {
         fail "no power-down pulse"
     }
     set stop    [lindex $time end]
@@ -664,7 +666,8 @@ proc ::measure::wake_figures {time vod vdd pd nbias idd} {
         if {$down eq ""} {
             fail "power-down pulse $count never ends"
         }
-        set entry [settle $time $idd $up $down 0.0 1e-6]
+        set last  [expr {$up + 0.99 * ($down - $up)}]
+        set entry [settle $time $idd $up $last 0.0 1e-6]
         dict set figures entry_ns_$count [expr {1e9 * [dict get $entry t90]}]
 
         set end $stop
@@ -679,8 +682,8 @@ proc ::measure::wake_figures {time vod vdd pd nbias idd} {
         set band  [expr {0.01 * abs($final)}]
         dict set figures wake_ns_$count [expr {1e9 * [dict get [settle $time $vod $down $end $final $band] t90]}]
 
-        set before [value_at $time $nbias $up]
-        set after  [value_at $time $nbias $down]
+        set before [value_at $time $nbias [expr {$up - 0.01 * ($down - $up)}]]
+        set after  [value_at $time $nbias $last]
         dict set figures droop_pct_$count [expr {100.0 * ($before - $after) / $before}]
     }
     return $figures

@@ -55,8 +55,11 @@ The findings of the architecture review are listed in the following table.
      - Inverter-driven switch gates cross at VDD/2, so both switches are
        nearly off at a major carry.
      - Make-before-break drivers: both switch gates rise fast and fall
-       slowly.
-     - Step bench cases 127→128 and 128→127 (row ``settling_carry``).
+       slowly. The overlap is not met yet: the dump gate falls through half
+       the supply 8 ps before the tail gate rises through it, and the
+       carries glitch by tens of LSB.
+     - Step bench cases 127→128 and 128→127 (row ``settling_carry``);
+       ``bench/driver.sp``.
    * - R5
      - medium
      - A first crossing of the 90 % level reads a glitch before the edge as
@@ -82,7 +85,8 @@ The findings of the architecture review are listed in the following table.
      - high
      - Flat transients of the full array overrun the CI budget.
      - The schematic scales every unit slice with ``m``, so a bench
-       simulates about 180 devices.
+       simulates about 170 devices. CI ran in 48 minutes on two cores, over
+       the 45 planned; the static DNL sweeps take most of it.
      - The CPU-time table of the README.
    * - R9
      - medium
@@ -121,7 +125,8 @@ The findings of the architecture review are listed in the following table.
      - high
      - B-clamp's drive fell to 0.57 V in the cold.
      - The clamp node is held VX below VDDH by a flipped-voltage follower,
-       so the clamp's gate drive stays near 0.8 V.
+       so the clamp's gate drive stays at 0.76 V or more (ss_cold). The step
+       still misses at ss_cold, by the drivers and the tail slew.
      - Step bench at the six corners, ss_cold and ff_hot_low included.
    * - R16
      - high
@@ -136,8 +141,8 @@ The findings of the architecture review are listed in the following table.
    * - R18
      - medium
      - 100 pF of bias decoupling costs area and wake-up time.
-     - 20 pF on the unit bias and 16 pF on the clamp node, as NMOS
-       capacitors.
+     - 20 pF on the unit bias and about 20 pF on the clamp node, as NMOS
+       capacitors of 4360 µm² in all.
      - Area and wake-up in ``doc/first_cut.rst``.
    * - R19
      - high
@@ -148,7 +153,8 @@ The findings of the architecture review are listed in the following table.
    * - R20
      - high
      - At ff_hot the pair is 48 mV into triode at full code.
-     - 120 Ω loads.
+     - 120 Ω loads. The pair keeps 72 mV at ff_hot but sits 3 mV inside
+       triode at ff_hot_low.
      - Pair margin at the six corners in ``doc/first_cut.rst``.
    * - R21
      - medium
@@ -166,7 +172,9 @@ The findings of the architecture review are listed in the following table.
    * - R23
      - high
      - Unequal pair fingers left +0.06 to +0.12 LSB at the MSB carry.
-     - Every segment is made of the same 0.6 µm finger.
+     - Every segment is made of the same 0.6 µm finger. Without mismatch the
+       static DNL is at most 0.028 LSB; with it, mean + 3σ reaches 1.37 LSB,
+       a miss of the unit's size.
      - Rows ``dnl_systematic``, ``dnl_rf`` and ``dnl``.
    * - R24
      - high
@@ -190,7 +198,7 @@ The findings of the architecture review are listed in the following table.
      - Ideal loads and an unbudgeted mirror error left the ff_hot swing at
        301 mVpp.
      - Kit rppd loads and the header in every deck; swing sampled at tt and
-       ff_hot.
+       ff_hot. The worst sample reads 313.4 mVpp, 4.5 % of margin.
      - Rows ``swing`` and ``swing_mc``.
    * - R28
      - high
@@ -230,8 +238,9 @@ The cases of the second review of the plan are listed in the following table.
    * - C3
      - The settling budget left out the block's own drivers.
      - Fixed in the bench. t90 starts at the 50 % point of the last bit edge
-       at the D pins, and the drivers are the block's own. The drivers take
-       40 to 60 ps of the step at tt.
+       at the D pins, and the drivers are the block's own. Into its own load a
+       unit driver takes 51 ps to the tail gate and 73 ps to the clamp gate
+       at tt (``bench/driver.sp``), which the settling row then misses.
      - Step bench; ``doc/first_cut.rst`` section 4.
    * - C4
      - No run skews PMOS against NMOS, though the clamp depends on their

@@ -826,4 +826,67 @@ test ac-2.4 {missing gain column fails} -body {
     failure "*missing column gain*" ac -dir $dir
 } -result {1 1 1}
 
+# ----------------------------------------------------------------------------
+# Start-up, power-down and wake-up
+# ----------------------------------------------------------------------------
+
+# Power-down from 1.0 to 1.2 us on a 1 ns grid to 3 us. The output rises
+# with 100 ns after time zero and with 50 ns after the wake edge, so the
+# 1 % band is reached after 100 ln 100 = 460.5 ns and 50 ln 100 = 230.3 ns.
+# In power-down the supply current falls as 0.5 uA + 9.5 uA exp(-t / 20 ns),
+# below 1 uA after 20 ln 19 = 58.9 ns, and NBIAS sags from 0.35 to 0.315 V.
+proc wake_data {{pd_high 1}} {
+    set data [dict create time {} vod {} vdd {} pd {} nbias {} idd {}]
+    for {set step 0} {$step <= 3000} {incr step} {
+        set t [expr {$step * 1e-9}]
+        set down [expr {$pd_high && $t > 1.0e-6 && $t < 1.2e-6}]
+        if {$t <= 1.0e-6} {
+            set vod [expr {0.1 * (1 - exp(-$t / 100e-9))}]
+            set idd 5e-3
+            set nbias 0.35
+        } elseif {$down} {
+            set vod 0.0
+            set idd [expr {0.5e-6 + 9.5e-6 * exp(-($t - 1.0e-6) / 20e-9)}]
+            set nbias 0.315
+        } else {
+            set vod [expr {0.1 * (1 - exp(-($t - 1.2e-6) / 50e-9))}]
+            set idd 5e-3
+            set nbias 0.35
+        }
+        dict lappend data time $t
+        dict lappend data vod $vod
+        dict lappend data vdd 1.2
+        dict lappend data pd [expr {$down ? 1.2 : 0.0}]
+        dict lappend data nbias $nbias
+        dict lappend data idd $idd
+    }
+    return $data
+}
+
+proc wake_run {data} {
+    ::measure::wake_figures {*}[lmap name {time vod vdd pd nbias idd} {dict get $data $name}]
+}
+
+test wake-1.1 {start-up, entry, wake-up and droop of a known pulse} -body {
+    set figures [wake_run [wake_data]]
+    list [within [dict get $figures startup_ns] [expr {100 * log(100)}] 0.01] \
+         [within [dict get $figures entry_ns_1] [expr {20 * log(19)}] 0.02] \
+         [within [dict get $figures wake_ns_1] [expr {50 * log(100)}] 0.01] \
+         [within [dict get $figures droop_pct_1] 10.0 1e-6]
+} -result {1 1 1 1}
+
+test wake-1.2 {run without a power-down pulse fails} -body {
+    wake_run [wake_data 0]
+} -returnCodes error -result {no power-down pulse}
+
+test wake-1.3 {power-down that never ends fails} -body {
+    set data [wake_data]
+    dict set data pd [lmap t [dict get $data time] {expr {$t > 1.0e-6 ? 1.2 : 0.0}}]
+    wake_run $data
+} -returnCodes error -match glob -result {*never ends}
+
+test wake-1.4 {missing wake.dat fails} -body {
+    failure "*missing file*wake.dat*" wake -dir [makeDirectory wake_empty]
+} -result {1 1 1}
+
 cleanupTests
