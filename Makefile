@@ -72,7 +72,7 @@ sim: stimulus
 # ----------------------------------------------------------------------------
 
 CORNERS    := tt ss ff ff_hot ss_cold ff_hot_low
-CROSSINGS  := sf_low_hot sf_low_cold sf_high_hot fs_low_hot fs_low_cold fs_high_hot
+CROSSINGS  := sf_low_hot sf_low_cold sf_high_hot sf_high_cold fs_low_hot fs_low_cold fs_high_hot fs_high_cold
 STUDY      := build/study
 
 $(STUDY)/dca_noneut.spice: netlist/dca.spice netlist/dca_unit.spice netlist/dca_switch.spice

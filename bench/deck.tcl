@@ -16,9 +16,11 @@ set corners {
     sf_low_hot  {sf 1.08  85 typ}
     sf_low_cold {sf 1.08 -40 typ}
     sf_high_hot {sf 1.32  85 typ}
+    sf_high_cold {sf 1.32 -40 typ}
     fs_low_hot  {fs 1.08  85 typ}
     fs_low_cold {fs 1.08 -40 typ}
     fs_high_hot {fs 1.32  85 typ}
+    fs_high_cold {fs 1.32 -40 typ}
 }
 
 proc fail {message} {

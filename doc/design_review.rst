@@ -245,6 +245,8 @@ The cases of the second review of the plan are listed in the following table.
    * - C4
      - No run skews PMOS against NMOS, though the clamp depends on their
        ratio.
-     - Run once outside CI at sf and fs, low supply at hot and cold and high
-       supply at hot, with the step and swing benches.
+     - Run once outside CI at sf and fs, at both supply and both
+       temperature limits, with the step and swing benches, and with the
+       burst bench on a stand-in τmin. The swing meets the row there; the
+       step and the bursts miss as at the CI corners.
      - ``doc/first_cut.rst`` section 7 and pending row ``crossings:sf_fs``.

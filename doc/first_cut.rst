@@ -555,15 +555,16 @@ start-up and wake-up transients above are its only runs.
 =================================
 
 The runs below were made once outside CI with ``make studies``. At sf and fs,
-each at 1.08 V and 85 °C, 1.08 V and −40 °C, and 1.32 V and 85 °C with typical
-passives, the swing is 320.9 to 353.3 mVpp and meets the row at every
-crossing. The step misses there as at the CI corners: the steps other than
-the one-LSB steps and the carries take 89 to 225 ps, worst at fs, 1.08 V and
-−40 °C (255→0, 225 ps) (second review, case C4).
+each at 1.08 and 1.32 V and at 85 and −40 °C with typical passives, the swing
+is 320.9 to 353.6 mVpp and meets the row at every crossing. The step misses
+there as at the CI corners: the steps other than the one-LSB steps and the
+carries take 84 to 225 ps, worst at fs, 1.08 V and −40 °C (255→0, 225 ps).
+With the stand-in τmin of section 4, ``make sim BENCH=burst`` draws 8.9 to
+10.2 mA at the eight crossings (second review, case C4).
 
 VX moved by ±10 mV at ss_cold and ff_hot_low moves the step figures by up to
 27 ps on single steps and not at all on the worst ones: 128→43 takes 236 and
-250 ps at ss_cold with VX at 0.29 and 0.31 V, and 126 and 133 ps at
+250 ps at ss_cold with VX at 0.29 and 0.31 V, and 133 and 126 ps at
 ff_hot_low (R28). The clamp level's own spread over corners, 276 to 319 mV
 (section 3), is larger than the input's tolerance.
 
