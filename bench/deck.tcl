@@ -7,19 +7,19 @@
 # Signoff supplies all of these itself; this serves runs outside it.
 
 set corners {
-    tt          {tt 1.20  27 typ}
-    ss          {ss 1.08  85 wcs}
-    ff          {ff 1.32 -40 bcs}
-    ff_hot      {ff 1.32  85 bcs}
-    ss_cold     {ss 1.08 -40 bcs}
-    ff_hot_low  {ff 1.08  85 wcs}
-    sf_low_hot  {sf 1.08  85 typ}
-    sf_low_cold {sf 1.08 -40 typ}
-    sf_high_hot {sf 1.32  85 typ}
+    tt           {tt 1.20  27 typ}
+    ss           {ss 1.08  85 wcs}
+    ff           {ff 1.32 -40 bcs}
+    ff_hot       {ff 1.32  85 bcs}
+    ss_cold      {ss 1.08 -40 bcs}
+    ff_hot_low   {ff 1.08  85 wcs}
+    sf_low_hot   {sf 1.08  85 typ}
+    sf_low_cold  {sf 1.08 -40 typ}
+    sf_high_hot  {sf 1.32  85 typ}
     sf_high_cold {sf 1.32 -40 typ}
-    fs_low_hot  {fs 1.08  85 typ}
-    fs_low_cold {fs 1.08 -40 typ}
-    fs_high_hot {fs 1.32  85 typ}
+    fs_low_hot   {fs 1.08  85 typ}
+    fs_low_cold  {fs 1.08 -40 typ}
+    fs_high_hot  {fs 1.32  85 typ}
     fs_high_cold {fs 1.32 -40 typ}
 }
 

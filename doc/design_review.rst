@@ -125,8 +125,9 @@ The findings of the architecture review are listed in the following table.
      - high
      - B-clamp's drive fell to 0.57 V in the cold.
      - The clamp node is held VX below VDDH by a flipped-voltage follower,
-       so the clamp's gate drive stays at 0.76 V or more (ss_cold). The step
-       still misses at ss_cold, by the drivers and the tail slew.
+       so the clamp's gate drive stays at 0.76 V or more (ss_cold,
+       ``bench/levels.sp`` in ``make studies``). The step still misses at
+       ss_cold, by the drivers and the tail slew.
      - Step bench at the six corners, ss_cold and ff_hot_low included.
    * - R16
      - high
@@ -154,7 +155,7 @@ The findings of the architecture review are listed in the following table.
      - high
      - At ff_hot the pair is 48 mV into triode at full code.
      - 120 Ω loads. The pair keeps 72 mV at ff_hot but sits 3 mV inside
-       triode at ff_hot_low.
+       triode at ff_hot_low (``bench/levels.sp`` in ``make studies``).
      - Pair margin at the six corners in ``doc/first_cut.rst``.
    * - R21
      - medium

@@ -13,7 +13,7 @@ make signoff
 make test
 ```
 
-`make sim BENCH=swing` runs one bench alone at the typical corner in `build/sim/`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/dca.toml` means that the stage is signed off. A last line of `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, which lists each open row, cell and fault with its reason.
+`make sim BENCH=swing CORNER=ss` runs one bench alone at one corner in `build/sim/` (tt when no corner is given), and `make studies` runs the studies of `doc/first_cut.rst`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/dca.toml` means that the stage is signed off. A last line of `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, which lists each open row, cell and fault with its reason.
 
 ## 3. Tools
 
