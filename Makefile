@@ -11,9 +11,9 @@ CELLS    := dca_unit dca_switch
 BENCHES  := swing ac dnl dnlrf offset step supply burst leak
 BENCH    ?= swing
 
-.PHONY: all layout stimulus test signoff sim studies clean
+.PHONY: all layout stimulus envelope test signoff sim studies clean
 
-all: layout stimulus
+all: layout stimulus envelope
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -36,11 +36,23 @@ build/stimulus/step.spice: bench/stimulus.tcl
 	tclsh bench/stimulus.tcl build/stimulus
 
 # ----------------------------------------------------------------------------
+# Envelope study
+# ----------------------------------------------------------------------------
+# The committed envelope/tau_min.spice and envelope/results.txt must equal
+# these (signoff rebuilt).
+
+envelope: build/envelope/tau_min.spice
+
+build/envelope/tau_min.spice: envelope/study.tcl envelope/envelope.tcl envelope/channels.txt
+	tclsh envelope/study.tcl envelope/channels.txt build/envelope
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test:
+test: envelope
 	tclsh tests/all.tcl
+	python3 envelope/fft_check.py build/envelope/spectrum_*.txt
 
 signoff: all
 	signoff run signoff/dca.toml

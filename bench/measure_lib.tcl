@@ -174,8 +174,11 @@ proc ::measure::read_sweep {path} {
 }
 
 proc ::measure::read_tau {path} {
-    if {$path eq "" || ![file exists $path]} {
+    if {$path eq ""} {
         return ""
+    }
+    if {![file isfile $path]} {
+        fail "missing file $path"
     }
 
     # .param name = value lines of a SPICE include

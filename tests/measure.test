@@ -467,10 +467,9 @@ test step-5.2 {tau file adds settle_pct and carry_pct} -body {
     }
 } -result {1 1}
 
-test step-5.3 {absent tau file gives no settle_pct and no error} -body {
-    lassign [run_measure step -dir $bench_dir -taumin [file join $bench_dir no_tau.txt]] status output message
-    list $status [dict exists [figures $output] settle_pct] $message
-} -result {0 0 {}}
+test step-5.3 {a named tau file that is missing fails} -body {
+    failure "*missing file*no_tau.txt*" step -dir $bench_dir -taumin [file join $bench_dir no_tau.txt]
+} -result {1 1 1}
 
 test step-5.4 {SIGNOFF_DIR is the default folder} -body {
     set ::env(SIGNOFF_DIR) $bench_dir

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The digitally controlled amplitude stage (DCA) sets the envelope of an impulse-radio UWB pulse. It is a resistively loaded NMOS differential pair split into eight binary-weighted segments that share 120 Ω loads. Each segment sits over its bit's current cell of 18 µA units, and a PMOS clamp holds the tail of an off segment 0.30 V below the supply. The schematic is `netlist/dca.spice`. Its first central cells, the unit current source and the unit steering-switch pair, are drawn in `layout/draw.py`. The benches in `bench/` measure every row of the specification, which is locked in `signoff/dca.limits.toml`. `doc/first_cut.rst` reports the first cut against that specification.
+The digitally controlled amplitude stage (DCA) sets the envelope of an impulse-radio UWB pulse. It is a resistively loaded NMOS differential pair split into eight binary-weighted segments that share 120 Ω loads. Each segment sits over its bit's current cell of 18 µA units, and a PMOS clamp holds the tail of an off segment 0.30 V below the supply. The schematic is `netlist/dca.spice`. Its first central cells, the unit current source and the unit steering-switch pair, are drawn in `layout/draw.py`. The benches in `bench/` measure every row of the specification, which is locked in `signoff/dca.limits.toml`. The settling limit is 40 % of the shortest sample duration τmin, which the envelope study in `envelope/` computes from the IEEE 802.15.4 channel masks and writes to `envelope/tau_min.spice`. `doc/first_cut.rst` reports the first cut against that specification, and `doc/envelope_study.rst` reports the envelope study.
 
 ## 2. Use
 
@@ -26,7 +26,8 @@ The tools that the project needs are listed in the following table. All of them 
 | KLayout | drawing the layout from SG13_dev PCells, and the kit's DRC |
 | Magic, netgen | extraction and LVS inside signoff |
 | xschem | schematic capture, from the next issues on |
-| Tcl 8.6 with tcllib | bench measurements, stimulus generation and tests (tcltest) |
+| Tcl 8.6 with tcllib | envelope study, bench measurements, stimulus generation and tests (tcltest) |
+| Python 3 with numpy | the FFT check of the envelope study's spectra |
 | GNU make | the build |
 
 The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`, and every tool runs with `PDK=ihp-sg13g2`.
@@ -38,6 +39,7 @@ The folders follow the flow, as the following table shows.
 | Folder | Contents |
 |---|---|
 | `netlist/` | schematic of the stage and its cells (SPICE) |
+| `envelope/` | envelope study (Tcl package, channel table, driver), its FFT check and its committed results |
 | `bench/` | ngspice benches, their shared harness, stimulus generator and measurement program |
 | `layout/` | KLayout driver that draws the cells |
 | `signoff/` | sign-off configuration, the locked specification and the open items |
