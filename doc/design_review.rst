@@ -72,8 +72,12 @@ The findings of the architecture review are listed in the following table.
    * - R6
      - high
      - τmin over an unbounded sample count shrinks to the search grid.
-     - Not built. The envelope study comes with its own issue.
-     - Pending row ``envelope:tau_min``.
+     - Fixed. The envelope study takes τmin at six samples only, 210.61 ps
+       on channel 15 (``make envelope``), and fails when a channel passes down
+       to the search's first duration or no channel passes.
+     - ``tests/envelope.test`` cases count-1.1 to count-1.3 (an added wide
+       channel that passes only at eight samples leaves τmin unchanged, an
+       empty passing set fails) and search-1.5; ``doc/envelope_study.rst``.
    * - R7
      - high
      - The lv array leaks about 1 µA in power-down at ff_hot.
@@ -138,7 +142,8 @@ The findings of the architecture review are listed in the following table.
      - high
      - The static op cannot see the bursts' gate charge.
      - Burst bench through the block's own drivers.
-     - Row ``active_current``; it needs τmin (pending).
+     - Row ``active_current``: 8.66 to 10.28 mA over the six corners at
+       τmin = 210.61 ps (``.ci/run`` on commit ccc492f), missed and pending.
    * - R18
      - medium
      - 100 pF of bias decoupling costs area and wake-up time.
@@ -226,10 +231,11 @@ The cases of the second review of the plan are listed in the following table.
    * - C1
      - The −10 dB bandwidth condition behind τmin has two readings, and
        the loose one sets τmin to 0.262 ns on channel 15.
-     - Not built. The rule goes into the envelope study: the −10 dB
-       bandwidth is a lower bound, so only the mask sets τmin, and channel
-       15 must give about 0.21 ns.
-     - Pending row ``envelope:tau_min``.
+     - Fixed. The −10 dB bandwidth bounds the sample duration from above
+       only, so the mask sets τmin: 210.61 ps on channel 15
+       (``make envelope``).
+     - ``doc/envelope_study.rst`` sections 5 and 7; ``tests/envelope.test``
+       cases bandwidth-1.1 to bandwidth-1.3.
    * - C2
      - Bits 0 to 2 switch only inside large steps, so their settling is
        invisible.

@@ -254,19 +254,19 @@ sampled.
      - met
    * - settling
      - ≤ 40 %
-     - no figure without τmin; t90 up to 252 ps
-     - 
-     - open
+     - 119.5
+     - ff_hot_low
+     - missed
    * - settling_mc, 40 samples
      - ≤ 40 %
-     - no figure without τmin
-     - 
-     - open
+     - 119.6
+     - tt, sample 36
+     - missed
    * - active_current, bursts
      - ≤ 6 mA
-     - no figure without τmin
-     - 
-     - open
+     - 10.28
+     - ff
+     - missed
    * - active_current_static
      - ≤ 6 mA
      - 4.82
@@ -299,9 +299,9 @@ sampled.
      - met (stretch)
    * - settling_carry
      - ≤ 40 %
-     - no figure without τmin
-     - 
-     - open (stretch)
+     - 118.6
+     - tt
+     - missed (stretch)
    * - area
      - ≤ 20,000 µm²
      - no layout
@@ -314,11 +314,14 @@ sampled.
      - open
 
 The burst bench and the settling rows read the shortest sample duration τmin
-from ``envelope/tau_min.spice``, which the envelope study will write, so they
-print no figure yet. With a stand-in file holding τmin = 210 ps, the value of
-the architecture's first check, ``make sim BENCH=burst`` gives 9.57 mA at tt
-and ``make sim BENCH=burst CORNER=ff_hot`` 10.30 mA. The stand-in is not
-committed.
+from ``envelope/tau_min.spice``, which the envelope study writes (210.61 ps on
+channel 15, ``doc/envelope_study.rst``). Their four rows in the table come from
+``.ci/run`` on commit ccc492f, the first with the study, whose schematic and
+benches are those of commit 9c72b56. Every corner reads 118.8 to 119.5 % of
+τmin, which is the 250 ps hold itself, because the one-LSB steps and the
+carries never settle within it (section 5.1). Before the study existed, a
+stand-in file of 210 ps gave 9.57 mA at tt and 10.30 mA at ff_hot
+(``make sim BENCH=burst``), and the study's τmin gives 9.55 and 10.28 mA.
 
 5. Misses against the budgets
 =============================
@@ -470,7 +473,7 @@ arrives reads as the whole hold of 250 ps.
      - 249
      - 249
 
-Against a limit near 85 ps (40 % of τmin = 0.21 ns), every step misses. The
+Against the limit of 84.2 ps (40 % of τmin = 210.61 ps), every step misses. The
 lumped B-lead reached 56 to 75 ps with ideal gate drives and an ideal clamp
 reference. Two budgets of architecture section 4.3 fail.
 
@@ -501,8 +504,9 @@ final value at the six corners (``overshoot_128_43_pct`` in the step bench,
 5.2 Burst current
 -----------------
 
-With the stand-in τmin of 210 ps the bursts draw 9.57 mA at tt, against 6 mA
-and against 5.16 to 5.32 mA for the lumped B-lead. The static share is 4.75 mA
+At τmin = 210.61 ps the bursts draw 9.55 mA at tt and 8.66 to 10.28 mA over
+the six corners (``.ci/run`` on commit ccc492f), against 6 mA and against 5.16
+to 5.32 mA for the lumped B-lead. The static share is 4.75 mA
 (supply bench, tt). A hand count of the switched capacitance per unit (switch
 and clamp gates 2.7 µm, driver gates 8.5 µm, with their drains, about 11 fF
 for each toggle) and 1196 unit toggles in the 14 samples of the bench gives
@@ -559,8 +563,9 @@ each at 1.08 and 1.32 V and at 85 and −40 °C with typical passives, the swing
 is 320.9 to 353.6 mVpp and meets the row at every crossing. The step misses
 there as at the CI corners: the steps other than the one-LSB steps and the
 carries take 84 to 225 ps, worst at fs, 1.08 V and −40 °C (255→0, 225 ps).
-With the stand-in τmin of section 4, ``make sim BENCH=burst`` draws 8.9 to
-10.2 mA at the eight crossings (second review, case C4).
+With the stand-in τmin of 210 ps of section 4, ``make sim BENCH=burst`` drew
+8.9 to 10.2 mA at the eight crossings (second review, case C4). These runs
+came before the envelope study and were not repeated with its 210.61 ps.
 
 VX moved by ±10 mV at ss_cold and ff_hot_low moves the step figures by up to
 27 ps on single steps and not at all on the worst ones: 128→43 takes 236 and
@@ -596,5 +601,7 @@ Every figure above names the command that made it. The sign-off figures come
 from ``signoff run signoff/dca.toml`` inside ``.ci/run`` on commit 9c72b56;
 the studies from
 ``make studies``, which runs each deck once with ``bench/deck.tcl`` at the
-named corner, and the driver delays from its ``bench/driver.sp`` run; the burst figures from ``make sim BENCH=burst`` with the
-stand-in file of section 4.
+named corner, and the driver delays from its ``bench/driver.sp`` run. The
+settling and burst rows come from ``.ci/run`` on commit ccc492f with the
+envelope study's τmin, and the burst figures at the crossings from
+``make sim BENCH=burst`` with the stand-in file of section 4.

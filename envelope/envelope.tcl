@@ -21,7 +21,8 @@ namespace eval ::envelope {
     variable grid_step       [expr {1.0 / 4096}]
     variable grid_top        6.0
 
-    variable kinds           {rect triangle held}
+    variable kinds           {rect triangle held coded}
+    variable code_levels     255
     variable columns         {channel centre_mhz bandwidth_mhz tp_ns inner_dbr outer_dbr}
     variable number          {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 }
@@ -137,7 +138,8 @@ proc ::envelope::channel {table number} {
 # Envelopes
 # ----------------------------------------------------------------------------
 # Every envelope is centred on t = 0 with a peak of 1.  The rectangle and
-# the triangle last tau; the held envelope holds count samples of tau each.
+# the triangle last tau, and the held envelope holds count samples of tau
+# each.
 
 # Triangle of duration count * tau sampled at the centre of each hold
 proc ::envelope::samples {count} {
@@ -145,6 +147,24 @@ proc ::envelope::samples {count} {
     set levels {}
     for {set k 0} {$k < $count} {incr k} {
         lappend levels [expr {1.0 - abs(2 * $k - ($count - 1)) / double($count)}]
+    }
+    return $levels
+}
+
+# Samples of a held or a coded envelope.  Codes round halves up in whole
+# numbers, as the benches' 43, 128 and 213 for six samples do, because
+# 255 / 6 in floating point lies just under 42.5.
+proc ::envelope::levels {kind count} {
+    variable code_levels
+    if {$kind ne "coded"} {
+        return [samples $count]
+    }
+    check_count $count
+    set levels {}
+    for {set k 0} {$k < $count} {incr k} {
+        set steps [expr {$count - abs(2 * $k - ($count - 1))}]
+        set code  [expr {(2 * $code_levels * $steps + $count) / (2 * $count)}]
+        lappend levels [expr {$code / double($code_levels)}]
     }
     return $levels
 }
@@ -158,7 +178,8 @@ proc ::envelope::sample_times {count} {
     return $times
 }
 
-# Pieces as {start stop offset slope}: the envelope is offset + slope * t.
+# Each piece is {start stop offset slope}, over which the envelope is
+# offset + slope * t.
 proc ::envelope::pieces {kind tau {count 1}} {
     check_kind $kind
     check_positive $tau "duration"
@@ -172,9 +193,9 @@ proc ::envelope::pieces {kind tau {count 1}} {
                 [list -$half 0.0 1.0 [expr {2.0 / $tau}]] \
                 [list 0.0 $half 1.0 [expr {-2.0 / $tau}]]]
         }
-        held {
+        held - coded {
             set result {}
-            foreach level [samples $count] middle [sample_times $count] {
+            foreach level [levels $kind $count] middle [sample_times $count] {
                 set start [expr {($middle - 0.5) * $tau}]
                 lappend result [list $start [expr {$start + $tau}] $level 0.0]
             }
@@ -207,9 +228,9 @@ proc ::envelope::transform {kind f tau {count 1}} {
             set s [sinc [expr {$pi * $f * $tau / 2.0}]]
             return [expr {$tau / 2.0 * $s * $s}]
         }
-        held {
+        held - coded {
             set sum 0.0
-            foreach level [samples $count] middle [sample_times $count] {
+            foreach level [levels $kind $count] middle [sample_times $count] {
                 set sum [expr {$sum + $level * cos(2 * $pi * $f * $middle * $tau)}]
             }
             return [expr {$tau * [sinc [expr {$pi * $f * $tau}]] * $sum}]
@@ -233,7 +254,7 @@ proc ::envelope::aliased_transform {f tau count {images 4000}} {
 }
 
 # Equations (4), (8) and (11) of the reference as printed.  The phase
-# factor of (11) has a modulus of 1 and is left out; its images take the
+# factor of (11) has a modulus of 1 and is left out.  Its images take the
 # triangle's transform in its corrected form, so only (11) itself is judged.
 proc ::envelope::printed_transform {kind f tau {count 1}} {
     variable pi
@@ -255,12 +276,12 @@ proc ::envelope::printed_transform {kind f tau {count 1}} {
             return [expr {[sinc [expr {$pi * $f * $tau}]] * $sum}]
         }
         default {
-            check_kind $kind
+            fail "the reference prints no transform of a $kind envelope"
         }
     }
 }
 
-# Composite Simpson rule over each piece; returns the modulus.
+# Modulus by the composite Simpson rule over each piece
 proc ::envelope::numeric_transform {kind f tau {count 1} {intervals 400}} {
     variable pi
     set real 0.0
@@ -296,9 +317,9 @@ proc ::envelope::energy {kind amplitude tau load {count 1}} {
     switch -- $kind {
         rect     { return [expr {$scale * $tau}] }
         triangle { return [expr {$scale * $tau / 3.0}] }
-        held {
+        held - coded {
             set sum 0.0
-            foreach level [samples $count] {
+            foreach level [levels $kind $count] {
                 set sum [expr {$sum + $level * $level}]
             }
             return [expr {$scale * $tau * $sum}]
@@ -312,7 +333,7 @@ proc ::envelope::printed_energy {kind amplitude tau load {count 1}} {
         rect     { return [energy rect $amplitude $tau $load] }
         triangle { return [expr {[energy rect $amplitude $tau $load] / 4.0}] }
         held     { return [expr {$count * [energy held $amplitude $tau $load $count]}] }
-        default  { check_kind $kind }
+        default  { fail "the reference prints no energy of a $kind envelope" }
     }
 }
 
@@ -343,7 +364,7 @@ proc ::envelope::numeric_energy {kind amplitude tau load carrier {count 1} {phas
 # Spectra
 # ----------------------------------------------------------------------------
 # A spectrum holds levels in dBr on a grid of nu = f * tau, so one grid
-# serves every duration: the checks read tau from the spectrum, and a
+# serves every duration.  The checks read tau from the spectrum, and a
 # search sets it.  The tail bounds the level beyond the grid's end.
 
 proc ::envelope::build_spectrum {nu levels tail tau} {
@@ -423,18 +444,9 @@ proc ::envelope::spectrum {kind tau {count 1}} {
     return [build_spectrum $nu $levels [expr {20 * log10($bound)}] $tau]
 }
 
+# Index of the last grid point at or below x
 proc ::envelope::locate {values x} {
-    set low  0
-    set high [expr {[llength $values] - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $values $middle] <= $x} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return $low
+    return [lsearch -bisect -real $values $x]
 }
 
 proc ::envelope::interpolate {spectrum key x} {
@@ -548,6 +560,59 @@ proc ::envelope::judge {spectrum channel} {
         rejection     [expr {$rejection >= $rejection_db}]]
 }
 
+# Level in dBr at an offset from the carrier with its image at negative
+# frequencies added in phase
+proc ::envelope::image_level {kind tau count centre offset {reference ""}} {
+    if {$reference eq ""} {
+        set reference [transform $kind 0.0 $tau $count]
+    }
+    set main  [expr {abs([transform $kind $offset $tau $count])}]
+    set image [expr {abs([transform $kind [expr {2 * $centre + $offset}] $tau $count])}]
+    return [expr {20 * log10(($main + $image) / $reference)}]
+}
+
+# Least margin below the mask with the carrier's image at negative
+# frequencies added in phase, which bounds every carrier phase.  The scan
+# reaches f * tau = 24, where the sum of both sinc bounds is -31.5 dBr, at
+# a quarter of the spectra's resolution to keep it within seconds.
+proc ::envelope::image_margin {kind tau count channel} {
+    variable inner_corner
+    variable outer_corner
+    variable pi
+    set grid_step [expr {1.0 / 1024}]
+    set grid_top  24.0
+    set centre    [expr {1e6 * [dict get $channel centre_mhz]}]
+    set reference [transform $kind 0.0 $tau $count]
+    set step      [expr {$grid_step / $tau}]
+    set stop      [expr {round($grid_top / $grid_step)}]
+    set beyond    [expr {20 * log10(2.0 / ($pi * $grid_top))}]
+    set zones     [list \
+        $inner_corner [dict get $channel inner_dbr] \
+        $outer_corner [dict get $channel outer_dbr]]
+
+    set least ""
+    foreach {corner limit} $zones {
+        set edge   [expr {$corner / [dict get $channel tp_s]}]
+        set offsets [list $edge]
+        for {set i [expr {int(floor($edge / $step)) + 1}]} {$i <= $stop} {incr i} {
+            lappend offsets [expr {$i * $step}]
+        }
+        foreach offset $offsets {
+            foreach side {1 -1} {
+                if {$side < 0 && $offset >= $centre} {
+                    continue
+                }
+                set margin [expr {$limit - [image_level $kind $tau $count $centre [expr {$side * $offset}] $reference]}]
+                if {$least eq "" || $margin < $least} {
+                    set least $margin
+                }
+            }
+        }
+        set least [expr {min($least, $limit - $beyond)}]
+    }
+    return $least
+}
+
 # ----------------------------------------------------------------------------
 # Search
 # ----------------------------------------------------------------------------
@@ -583,7 +648,7 @@ proc ::envelope::passes {spectrum channel conditions tau} {
 
 # Durations from first to last in steps, with each edge between a failing
 # and a passing step bisected to a thousandth of a step.  Returns a list of
-# {low high}; a range that reaches an end of the search is marked open there.
+# {low high}, with "open" at an end of the search that a range reaches.
 proc ::envelope::search {spectrum channel conditions first last step} {
     foreach {value what} [list $first "first duration" $last "last duration" $step "step"] {
         check_positive $value $what

@@ -16,14 +16,14 @@ set step        1e-12
 set amplitude   0.15
 set load        100.0
 
-# Pulses of the reference: Figures 1 to 3 address channel 3, section 4
-# gives channels 14 and 15.
+# Pulses of the reference.  Figures 1 to 3 address channel 3, and its
+# section 4 gives channels 14 and 15.
 set figures {
-    "Figure 1, rectangle"  3  rect     6.75e-9    1
-    "Figure 2, triangle"   3  triangle 3.55e-9    1
-    "Figure 3, six holds"  3  held     6.6667e-10 6
-    "Channel 14, section 4" 14 held    6.51e-10   6
-    "Channel 15, section 4" 15 held    2.56e-10   6
+    "Figure 1, rectangle"    3   rect      6.75e-9     1
+    "Figure 2, triangle"     3   triangle  3.55e-9     1
+    "Figure 3, six holds"    3   held      6.6667e-10  6
+    "Channel 14, section 4"  14  held      6.51e-10    6
+    "Channel 15, section 4"  15  held      2.56e-10    6
 }
 set claims {
     "690 +- 60 ps" {630e-12 750e-12} narrow
@@ -203,13 +203,17 @@ close $spice
 # Pulses of the reference
 # ----------------------------------------------------------------------------
 
-lappend figures "Figure 2 as (8) prints" 3 triangle 7.1e-9 1 "tau_min" $tau_channel held $tau_min $count
+lappend figures "Figure 2 as (8) prints" 3 triangle 7.1e-9 1 \
+    "tau_min" $tau_channel held $tau_min $count "tau_min, 8-bit codes" $tau_channel coded $tau_min $count
 puts $out "\n4. Pulses of the reference and the shortest pulse"
-puts $out [format "%-24s %-7s %-7s %9s %10s %9s %-5s %9s %9s %s" \
-    pulse channel samples tau_ps bw_mhz margin_db zone rej_db energy_fj fails]
+puts $out "Margins with the carrier's image added at the worst phase in image_db."
+puts $out [format "%-24s %-7s %-7s %9s %10s %9s %-5s %9s %9s %9s %s" \
+    pulse channel samples tau_ps bw_mhz margin_db zone image_db rej_db energy_fj fails]
 foreach {name number kind tau k} $figures {
     if {[catch {
-        set result [::envelope::judge [::envelope::spectrum $kind $tau $k] [::envelope::channel $table $number]]
+        set entry  [::envelope::channel $table $number]
+        set result [::envelope::judge [::envelope::spectrum $kind $tau $k] $entry]
+        set image  [::envelope::image_margin $kind $tau $k $entry]
     } message]} {
         fail "$name: $message"
     }
@@ -223,10 +227,10 @@ foreach {name number kind tau k} $figures {
     } else {
         set energy [format %.3f [expr {1e15 * [::envelope::energy $kind $amplitude $tau $load $k]}]]
     }
-    puts $out [format "%-24s %-7s %-7s %9s %10.1f %9.2f %-5s %9.2f %9s %s" \
-        $name $number [expr {$kind eq "held" ? $k : "-"}] [ps $tau] \
+    puts $out [format "%-24s %-7s %-7s %9s %10.1f %9.2f %-5s %9.2f %9.2f %9s %s" \
+        $name $number [expr {$kind in {held coded} ? $k : "-"}] [ps $tau] \
         [dict get $result bandwidth_mhz] [dict get $result margin_db] [dict get $result zone] \
-        [dict get $result rejection_db] $energy $failed]
+        $image [dict get $result rejection_db] $energy $failed]
 }
 
 # ----------------------------------------------------------------------------

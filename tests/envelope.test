@@ -37,7 +37,7 @@ proc synthetic {points {tail -40}} {
         [lmap point $points {lindex $point 1}] $tail 1e-9
 }
 
-# Channel of 2 ns pulses: the mask's corners lie at nu = 0.325 and 0.4.
+# Channel of 2 ns pulses, whose mask corners lie at nu = 0.325 and 0.4
 set narrow [dict create channel 99 tp_s 2e-9 bandwidth_hz 499.2e6 inner_dbr -10.0 outer_dbr -18.0]
 
 proc margin {points {tail -40}} {
@@ -99,6 +99,61 @@ test forms-1.4 {printed energies: triangle three quarters, six holds six times} 
         [within [::envelope::printed_energy triangle 1 1e-9 50] [expr {0.75 * [::envelope::energy triangle 1 1e-9 50]}] 1e-12] \
         [within [::envelope::printed_energy held 1 1e-10 50 6] [expr {6 * [::envelope::energy held 1 1e-10 50 6]}] 1e-12]
 } -result {1 1}
+
+# ----------------------------------------------------------------------------
+# Carrier image and codes
+# ----------------------------------------------------------------------------
+
+# Transform of the held pulse on its carrier by Simpson's rule, for the
+# cosine and the sine carrier, and the largest modulus over 3600 phases.
+proc carrier_level {tau count centre f} {
+    set two_pi [expr {2 * $::pi}]
+    set sums   {0.0 0.0 0.0 0.0}
+    foreach piece [::envelope::pieces held $tau $count] {
+        lassign $piece start stop level
+        set h [expr {($stop - $start) / 400}]
+        for {set i 0} {$i <= 400} {incr i} {
+            set t [expr {$start + $i * $h}]
+            set w [expr {($i == 0 || $i == 400 ? 1.0 : ($i % 2 ? 4.0 : 2.0)) * $level * $h / 3}]
+            set c [expr {cos($two_pi * $centre * $t)}]
+            set s [expr {sin($two_pi * $centre * $t)}]
+            set e [expr {$two_pi * $f * $t}]
+            lassign $sums cr ci sr si
+            set sums [list [expr {$cr + $w * $c * cos($e)}] [expr {$ci - $w * $c * sin($e)}] \
+                           [expr {$sr + $w * $s * cos($e)}] [expr {$si - $w * $s * sin($e)}]]
+        }
+    }
+    lassign $sums cr ci sr si
+    set best 0.0
+    for {set k 0} {$k < 3600} {incr k} {
+        set phase [expr {$::pi * $k / 3600}]
+        set best  [expr {max($best, hypot(cos($phase) * $cr + sin($phase) * $sr, cos($phase) * $ci + sin($phase) * $si))}]
+    }
+    return [expr {20 * log10(2 * $best / [::envelope::transform held 0 $tau $count])}]
+}
+
+test image-1.1 {image level equals the pulse integrated on its carrier} -body {
+    set centre 9484.8e6
+    lmap offset {1.081e9 -1.081e9} {
+        set level [::envelope::image_level held 210.61e-12 6 $centre $offset]
+        expr {abs($level - [carrier_level 210.61e-12 6 $centre [expr {$centre + $offset}]]) < 0.01}
+    }
+} -result {1 1}
+
+test image-1.2 {a far carrier leaves the mask margin} -body {
+    set entry [::envelope::channel $channels 15]
+    dict set entry centre_mhz 1e9
+    dict set six tau 256e-12
+    expr {abs([::envelope::image_margin held 256e-12 6 $entry] - [dict get [::envelope::mask_margin $six $entry] margin_db]) < 0.01}
+} -result 1
+
+test image-1.3 {the image lowers the margin at channel 15's edge} -body {
+    format %.2f [::envelope::image_margin held 210.61e-12 6 [::envelope::channel $channels 15]]
+} -result -0.50
+
+test codes-1.1 {coded samples are the codes 43, 128 and 213} -body {
+    lmap level [::envelope::levels coded 6] {expr {round(255 * $level)}}
+} -result {43 128 213 213 128 43}
 
 # ----------------------------------------------------------------------------
 # Mask
@@ -285,12 +340,17 @@ test input-1.7 {an unknown envelope fails} -body {
     ::envelope::energy gauss 1 1e-9 50
 } -returnCodes error -match glob -result {unknown envelope gauss*}
 
-test input-1.8 {study without a channel table fails} -body {
+test input-1.8 {the reference's forms of a coded envelope fail} -body {
+    list [catch {::envelope::printed_transform coded 1e9 1e-10 6} message] $message \
+         [catch {::envelope::printed_energy coded 1 1e-10 50 6} message] $message
+} -result {1 {the reference prints no transform of a coded envelope} 1 {the reference prints no energy of a coded envelope}}
+
+test input-1.9 {study without a channel table fails} -body {
     list [catch {exec tclsh [file join $root envelope study.tcl] [file join $cases missing.txt] \
         [makeDirectory study_missing]} message] [string match "*study: no channel table*" $message]
 } -result {1 1}
 
-test input-1.9 {study with one argument fails} -body {
+test input-1.10 {study with one argument fails} -body {
     list [catch {exec tclsh [file join $root envelope study.tcl] build} message] \
          [string match "*usage:*" $message]
 } -result {1 1}

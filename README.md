@@ -48,9 +48,9 @@ The folders follow the flow, as the following table shows.
 
 ## 5. CI time
 
-CI runs on two cores and must end within 60 minutes, planned at 45. The table gives the CPU seconds of one run of each bench on the full schematic at tt with one thread, measured with `/usr/bin/time` around `make sim BENCH=NAME`, and the runs that `signoff run` makes of it for the locked corners and samples.
+CI runs on two cores and must end within 60 minutes, planned at 45. The table gives the CPU seconds of one run of each bench on the full schematic at tt with one thread, measured with `/usr/bin/time` around `make sim BENCH=NAME`, and the runs that `signoff run` makes of it for the locked corners and samples. The envelope study and the tests are measured the same way around `make envelope` and `make test`.
 
-| Bench | CPU s a run | Runs | CPU min |
+| Step | CPU s a run | Runs | CPU min |
 |---|---|---|---|
 | swing | 7.9 | 86 | 11.3 |
 | ac | 1.9 | 46 | 1.5 |
@@ -60,7 +60,9 @@ CI runs on two cores and must end within 60 minutes, planned at 45. The table gi
 | step | 17.9 | 46 | 13.7 |
 | dnlrf | 47.9 | 6 | 4.8 |
 | leak | 5.6 | 6 | 0.6 |
-| burst | 17.3 | 6 | 1.7 |
-| total | | 574 | 94.8 |
+| burst | 15.0 | 6 | 1.5 |
+| envelope study | 33.5 | 1 | 0.6 |
+| tests | 45.7 | 1 | 0.8 |
+| total | | 576 | 96.0 |
 
-The benches take 47 minutes on two cores, and the build, the tests and the layout checks about two more, so the projection is 49 minutes, over the 45 planned. `.ci/run` on a clean clone of commit 9c72b56, with an empty HOME and two cores, ended in 48 minutes with `SIGNOFF OPEN`. The static DNL sweep is most of it, because every code change makes Newton pass through the bit's driver, about 20 iterations a code, and 166 sweeps are locked. What was done: the KLU solver (a third faster on the sweeps with equal figures), the benches' inverters left out where the code never steps, a start value for the reference node that saves the first operating point's gmin stepping, and the step bench's final values taken by nine operating points instead of a whole sweep. The burst run needs τmin and fails at once until the envelope study exists.
+The benches take 47 minutes on two cores, and the build, the study, the tests and the layout checks about three more, so the projection is 50 minutes, over the 45 planned. `.ci/run` on a clean clone of commit ccc492f, with an empty HOME and two cores, ended in 55 minutes (3294 s), while short jobs ran on the machine's other cores. Commit 9c72b56, the first cut without the study, had ended in 48 minutes alone on the machine. The static DNL sweep is most of it, because every code change makes Newton pass through the bit's driver, about 20 iterations a code, and 166 sweeps are locked. What was done: the KLU solver (a third faster on the sweeps with equal figures), the benches' inverters left out where the code never steps, a start value for the reference node that saves the first operating point's gmin stepping, and the step bench's final values taken by nine operating points instead of a whole sweep. The burst bench and the settling rows read τmin from `envelope/tau_min.spice` since commit ccc492f, so the burst runs now take their full time.
