@@ -60,7 +60,7 @@ section 7 explains.
 2. Use
 ======
 
-``make envelope`` runs the study in about 40 s and writes the files below into
+``make envelope`` runs the study in about 35 s and writes the files below into
 ``build/envelope/``. The following table lists them.
 
 .. list-table::
