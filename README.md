@@ -65,4 +65,4 @@ CI runs on two cores and must end within 60 minutes, planned at 45. The table gi
 | tests | 45.7 | 1 | 0.8 |
 | total | | 576 | 96.0 |
 
-The benches take 47 minutes on two cores, and the build, the study, the tests and the layout checks about three more, so the projection is 50 minutes, over the 45 planned. `.ci/run` on a clean clone of commit dcae6b6, with an empty HOME and two cores, ended in 56 minutes (3353 s) alone on the machine, and commit 9c72b56, the first cut without the study, in 48 minutes. The study, the tests and the full burst runs explain about 2 of the 8 minutes between them. The rest was not traced, and single bench runs on the same machine were faster than the table (dnl 16.1 CPU s, swing 5.7). The static DNL sweep is most of it, because every code change makes Newton pass through the bit's driver, about 20 iterations a code, and 166 sweeps are locked. What was done: the KLU solver (a third faster on the sweeps with equal figures), the benches' inverters left out where the code never steps, a start value for the reference node that saves the first operating point's gmin stepping, and the step bench's final values taken by nine operating points instead of a whole sweep. The burst bench and the settling rows read τmin from `envelope/tau_min.spice` since commit ccc492f, so the burst runs now take their full time.
+The benches take 47 minutes on two cores, and the build, the study, the tests and the layout checks about three more, so the projection is 50 minutes, over the 45 planned. `.ci/run` on a clean clone with an empty HOME and two cores ended in 56 minutes (3353 s) on commit dcae6b6 and in 65 minutes (3916 s) on commit a607e8b, each alone on the machine, with the same benches. The second run passed the 60-minute limit. Commit 9c72b56, the first cut without the study, had ended in 48 minutes. The study, the tests and the full burst runs explain about 2 minutes of the difference. The rest was not traced, and single bench runs on the same machine were faster than the table (dnl 16.1 CPU s, swing 5.7), so the spread between runs of the same work is several minutes and the locked DNL sweeps leave two cores no margin. The static DNL sweep is most of it, because every code change makes Newton pass through the bit's driver, about 20 iterations a code, and 166 sweeps are locked. What was done: the KLU solver (a third faster on the sweeps with equal figures), the benches' inverters left out where the code never steps, a start value for the reference node that saves the first operating point's gmin stepping, and the step bench's final values taken by nine operating points instead of a whole sweep. The burst bench and the settling rows read τmin from `envelope/tau_min.spice` since commit ccc492f, so the burst runs now take their full time.
