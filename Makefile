@@ -11,9 +11,9 @@ CELLS    := dca_unit dca_switch
 BENCHES  := swing ac dnl dnlrf offset step supply burst leak
 BENCH    ?= swing
 
-.PHONY: all layout stimulus envelope test signoff sim studies clean
+.PHONY: all layout stimulus envelope gmid test signoff sim studies clean
 
-all: layout stimulus envelope
+all: layout stimulus envelope gmid
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -47,12 +47,26 @@ build/envelope/tau_min.spice: envelope/study.tcl envelope/envelope.tcl envelope/
 	tclsh envelope/study.tcl envelope/channels.txt build/envelope
 
 # ----------------------------------------------------------------------------
+# Device tables and matching fit
+# ----------------------------------------------------------------------------
+# The committed gmid/pelgrom.txt and gmid/summary.txt must equal these
+# (signoff rebuilt).  JOBS ngspice runs go at once, one thread each.
+
+JOBS ?= 2
+
+gmid: build/gmid/summary.txt
+
+build/gmid/summary.txt: gmid/build.tcl gmid/gmid.tcl signoff/dca.limits.toml
+	tclsh gmid/build.tcl -root $(PDK_ROOT) -kit $(PDK) -limits signoff/dca.limits.toml -jobs $(JOBS) build/gmid
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: envelope
+test: envelope gmid
 	tclsh tests/all.tcl
 	python3 envelope/fft_check.py build/envelope/spectrum_*.txt
+	tclsh gmid/check.tcl -root $(PDK_ROOT) -kit $(PDK) build/gmid
 
 signoff: all
 	signoff run signoff/dca.toml
