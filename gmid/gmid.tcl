@@ -632,8 +632,10 @@ proc ::gmid::lookup {handle quantity args} {
     return [blend $table $quantity [list {*}$fixed $gate]]
 }
 
-# Gate voltage at which a quantity reaches the target.  gm/ID is taken on
-# its falling side above its peak, ID/W anywhere it rises.
+# Gate voltage at which a quantity reaches the target, searched from the
+# top of the sweep down.  gm/ID is taken on its falling side above its
+# peak, ID/W on the first rising step, since cold PMOS curves dip just
+# above VGS = 0.
 proc ::gmid::solve_gate {table fixed name target} {
     lassign [dict get $table gate] start step count
     set curve {}
@@ -648,29 +650,33 @@ proc ::gmid::solve_gate {table fixed name target} {
             }
         }
         set high [lindex $curve $peak]
-        set low  [lindex $curve end]
-        if {$target > $high || $target < $low} {
+        set low  [tcl::mathfunc::min {*}[lrange $curve $peak end]]
+        set slack [expr {1e-9 * abs($high)}]
+        if {$target > $high + $slack || $target < $low - $slack} {
             fail "gm/ID $target is outside the table's $low to $high at this bias"
         }
         for {set i [expr {$count - 2}]} {$i >= $peak} {incr i -1} {
             set upper [lindex $curve $i]
             set lower [lindex $curve [expr {$i + 1}]]
-            if {$target <= $upper && $target >= $lower} {
+            if {$target <= $upper + $slack && $target >= $lower - $slack} {
                 set fraction [expr {$upper == $lower ? 0.0 : ($upper - $target) / ($upper - $lower)}]
+                set fraction [expr {min(1.0, max(0.0, $fraction))}]
                 return [expr {$start + ($i + $fraction) * $step}]
             }
         }
     } else {
-        set low  [lindex $curve 0]
-        set high [lindex $curve end]
-        if {!($target > 0) || $target < $low || $target > $high} {
+        set low  [tcl::mathfunc::min {*}$curve]
+        set high [tcl::mathfunc::max {*}$curve]
+        set slack [expr {1e-9 * abs($high)}]
+        if {!($target > 0) || $target < $low - $slack || $target > $high + $slack} {
             fail "ID/W $target is outside the table's $low to $high at this bias"
         }
         for {set i [expr {$count - 2}]} {$i >= 0} {incr i -1} {
             set lower [lindex $curve $i]
             set upper [lindex $curve [expr {$i + 1}]]
-            if {$target >= $lower && $target <= $upper} {
-                set fraction [expr {$upper == $lower ? 0.0 : log($target / $lower) / log($upper / $lower)}]
+            if {$target >= $lower - $slack && $target <= $upper + $slack && $upper >= $lower} {
+                set fraction [expr {$upper == $lower || !($lower > 0) ? 0.0 : log($target / $lower) / log($upper / $lower)}]
+                set fraction [expr {min(1.0, max(0.0, $fraction))}]
                 return [expr {$start + ($i + $fraction) * $step}]
             }
         }
