@@ -2,8 +2,8 @@
 # Makefile    Build, test and sign-off of the HANDAS amplitude stage
 # ============================================================================
 
-PDK_ROOT     ?= /opt/pdk
-export PDK   := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SPICEINIT    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 
@@ -11,7 +11,7 @@ CELLS    := dca_unit dca_switch
 BENCHES  := swing ac dnl dnlrf offset step supply burst leak
 BENCH    ?= swing
 
-.PHONY: all layout stimulus envelope gmid test signoff sim studies clean
+.PHONY: all layout stimulus envelope gmid test signoff sim studies dnl-compare dnl-split clean
 
 all: layout stimulus envelope gmid
 
@@ -74,19 +74,20 @@ signoff: all
 # ----------------------------------------------------------------------------
 # Stand-alone bench run at one corner
 # ----------------------------------------------------------------------------
-# make sim BENCH=step CORNER=ss_cold [NETLIST=...] [PARAMS=vx=0.29] writes
-# its deck and data to build/sim/BENCH/CORNER and prints the figures.
+# make sim BENCH=step CORNER=ss_cold [NETLIST=...] [PARAMS=vx=0.29] [SEED=3]
+# writes its deck and data to build/sim/BENCH/TAG and prints the figures.
 
 CORNER   ?= tt
 NETLIST  ?= netlist/dca.spice
 PARAMS   ?=
-TAG      ?= $(CORNER)
-MEASURED := swing ac dnl dnlrf step leak wake
+SEED     ?=
+TAG      ?= $(CORNER)$(if $(SEED),_sample_$(SEED))
+MEASURED := swing ac dnl dnl_carrier dnlrf step leak wake burst
 RUN      := build/sim/$(BENCH)/$(TAG)
 
 sim: stimulus
 	rm -rf $(RUN)
-	tclsh bench/deck.tcl $(BENCH) $(CORNER) $(RUN) $(NETLIST) $(PARAMS)
+	tclsh bench/deck.tcl $(BENCH) $(CORNER) $(RUN) $(NETLIST) $(PARAMS) $(if $(SEED),seed=$(SEED))
 	cp $(SPICEINIT) $(RUN)/.spiceinit
 	echo "set num_threads=1" >> $(RUN)/.spiceinit
 	cd $(RUN) && SPICE_USERINIT_DIR=. ngspice -b run.sp > run.log 2>&1
@@ -116,6 +117,91 @@ studies: $(STUDY)/dca_noneut.spice
 	    $(MAKE) -s sim BENCH=step CORNER=$$corner PARAMS=vx=$$vx TAG=$$corner-vx$$vx; done; done
 	for corner in $(CROSSINGS); do for bench in step swing; do \
 	    $(MAKE) -s sim BENCH=$$bench CORNER=$$corner; done; done
+
+# ----------------------------------------------------------------------------
+# Carrier DNL studies for doc/first_cut.rst, run outside CI
+# ----------------------------------------------------------------------------
+# dnl-compare runs the sampled DNL bench and the 4 GHz corner bench on the
+# same samples, and dnl-split runs the sampled bench with the mismatch of
+# one device group switched off (mm_ok=0) at a time, the units (with the
+# bias reference's), the pair, the switches and all other devices, and with
+# the mismatch of every device but one group switched off.  A device without
+# mismatch draws no random numbers, so a dummy tied to VSS follows each one
+# and draws them, and every other device keeps its sample's values.  Run
+# them with -j.
+
+COMPARE_CORNERS := tt ff_hot_low
+COMPARE_SAMPLES := 1 2 3
+SPLIT_SAMPLES   := $(shell seq 1 40)
+SPLIT_GROUPS    := units pair switches others all_but_units all_but_pair all_but_switches
+DNL_STUDY       := $(STUDY)/dnl
+EXACT           := awk -v devices="$$devices" -v others="$$others" \
+                   '{ model = 0; for (i = 2; i <= NF; i++) if ($$i ~ /^(sg13_|rppd$$)/) { model = i; break } } \
+                   model && ((devices != "" && $$1 ~ "^(" devices ")$$") || (others != "" && $$1 !~ "^(" others ")$$")) { \
+                   print $$0 " mm_ok=0"; $$1 = $$1 "D"; for (i = 2; i < model; i++) $$i = "VSS"; print; next } { print }'
+
+$(STUDY)/exact_units/dca.spice: netlist/dca.spice netlist/dca_unit.spice netlist/dca_switch.spice
+	mkdir -p $(@D)
+	cp $^ $(@D)/
+	devices='XM1' && $(EXACT) netlist/dca_unit.spice > $(@D)/dca_unit.spice
+
+$(STUDY)/exact_pair/dca.spice: netlist/dca.spice netlist/dca_unit.spice netlist/dca_switch.spice
+	mkdir -p $(@D)
+	cp $^ $(@D)/
+	devices='XMP|XMN' && $(EXACT) netlist/dca.spice > $(@D)/dca.spice
+
+$(STUDY)/exact_switches/dca.spice: netlist/dca.spice netlist/dca_unit.spice netlist/dca_switch.spice
+	mkdir -p $(@D)
+	cp $^ $(@D)/
+	devices='XMTAIL|XMDUMP' && $(EXACT) netlist/dca_switch.spice > $(@D)/dca_switch.spice
+
+$(STUDY)/exact_others/dca.spice: netlist/dca.spice netlist/dca_unit.spice netlist/dca_switch.spice
+	mkdir -p $(@D)
+	cp $^ $(@D)/
+	others='XMP|XMN' && $(EXACT) netlist/dca.spice > $(@D)/dca.spice
+
+$(STUDY)/exact_all_but_units/dca.spice: netlist/dca.spice netlist/dca_unit.spice netlist/dca_switch.spice
+	mkdir -p $(@D)
+	cp $^ $(@D)/
+	others='NONE' && $(EXACT) netlist/dca.spice > $(@D)/dca.spice
+	others='NONE' && $(EXACT) netlist/dca_switch.spice > $(@D)/dca_switch.spice
+
+$(STUDY)/exact_all_but_pair/dca.spice: netlist/dca.spice netlist/dca_unit.spice netlist/dca_switch.spice
+	mkdir -p $(@D)
+	cp $^ $(@D)/
+	others='XMP|XMN' && $(EXACT) netlist/dca.spice > $(@D)/dca.spice
+	others='NONE' && $(EXACT) netlist/dca_unit.spice > $(@D)/dca_unit.spice
+	others='NONE' && $(EXACT) netlist/dca_switch.spice > $(@D)/dca_switch.spice
+
+$(STUDY)/exact_all_but_switches/dca.spice: netlist/dca.spice netlist/dca_unit.spice netlist/dca_switch.spice
+	mkdir -p $(@D)
+	cp $^ $(@D)/
+	others='NONE' && $(EXACT) netlist/dca.spice > $(@D)/dca.spice
+	others='NONE' && $(EXACT) netlist/dca_unit.spice > $(@D)/dca_unit.spice
+
+define compare_run
+$(DNL_STUDY)/$(1)_$(2)_$(3).txt:
+	mkdir -p $(DNL_STUDY)
+	$(MAKE) -s sim BENCH=$(1) CORNER=$(2) SEED=$(3) > $$@.part
+	mv $$@.part $$@
+endef
+$(foreach bench,dnlrf dnl_carrier,$(foreach corner,$(COMPARE_CORNERS),$(foreach seed,$(COMPARE_SAMPLES),\
+    $(eval $(call compare_run,$(bench),$(corner),$(seed))))))
+
+define split_run
+$(DNL_STUDY)/$(1)_$(2).txt: $(if $(filter all,$(1)),,$(STUDY)/exact_$(1)/dca.spice)
+	mkdir -p $(DNL_STUDY)
+	$(MAKE) -s sim BENCH=dnl_carrier SEED=$(2) TAG=$(1)_sample_$(2) \
+	    NETLIST=$(if $(filter all,$(1)),netlist/dca.spice,$(STUDY)/exact_$(1)/dca.spice) > $$@.part
+	mv $$@.part $$@
+endef
+$(foreach group,all $(SPLIT_GROUPS),$(foreach seed,$(SPLIT_SAMPLES),$(eval $(call split_run,$(group),$(seed)))))
+
+dnl-compare: $(foreach bench,dnlrf dnl_carrier,$(foreach corner,$(COMPARE_CORNERS),$(foreach seed,$(COMPARE_SAMPLES),$(DNL_STUDY)/$(bench)_$(corner)_$(seed).txt)))
+	tclsh bench/dnl_study.tcl compare $(DNL_STUDY)
+
+dnl-split: $(foreach group,all $(SPLIT_GROUPS),$(foreach seed,$(SPLIT_SAMPLES),$(DNL_STUDY)/$(group)_$(seed).txt))
+	tclsh bench/dnl_study.tcl split $(DNL_STUDY)
 
 clean:
 	rm -rf build

@@ -3,7 +3,8 @@
 # ============================================================================
 # Writes FOLDER/run.sp: the bench with the stage's netlist, the corner's
 # model sections, supply and temperature, absolute include paths and any
-# parameters given as NAME=VALUE.
+# parameters given as NAME=VALUE.  seed=N takes the mismatch sections and
+# draws sample N, as signoff's samples do.
 # Signoff supplies all of these itself; this serves runs outside it.
 
 set corners {
@@ -33,9 +34,17 @@ if {[llength $argv] < 3} {
 }
 lassign $argv bench corner folder netlist
 set overrides {}
+set seed      ""
 foreach setting [lrange $argv 4 end] {
     if {![regexp {^([a-z_]+)=([-+.0-9eE]+[a-z]*)$} $setting -> name value]} {
         fail "parameter $setting is not NAME=VALUE"
+    }
+    if {$name eq "seed"} {
+        if {![string is entier -strict $value] || $value < 1} {
+            fail "seed $value is not a whole number of at least 1"
+        }
+        set seed $value
+        continue
     }
     lappend overrides ".param $name = $value"
 }
@@ -65,6 +74,9 @@ set lines [split [read $channel] \n]
 close $channel
 
 set output [list [lindex $lines 0] ".include $netlist" ".temp $temp" ".option klu"]
+if {$seed ne ""} {
+    lappend output ".option seed=$seed"
+}
 set found 0
 foreach line [lrange $lines 1 end] {
     if {[regexp {^\.lib\s+(\S+)\s+(\S+)$} $line -> file section]} {
@@ -72,6 +84,9 @@ foreach line [lrange $lines 1 end] {
             mos_*  { set section mos_$process }
             res_*  { set section res_$passives }
             cap_*  { set section cap_$passives }
+        }
+        if {$seed ne ""} {
+            append section _mismatch
         }
         set line ".lib $file $section"
     } elseif {[regexp {^\.include\s+(\S+)$} $line -> path]} {

@@ -20,10 +20,15 @@ BIBIAS  0      ibias  I = {ibias} * (1 - min(1, max(0, v(pd) / {vdd})))
 * ----------------------------------------------------------------------------
 * Carrier, 50 ohm per side
 * ----------------------------------------------------------------------------
-VINP    inps   0    dc {vdd - 0.15 + vid/2} sin({vdd - 0.15 + vid/2}  {ain} {fc}) ac  0.5
-VINN    inns   0    dc {vdd - 0.15 - vid/2} sin({vdd - 0.15 - vid/2} {-ain} {fc}) ac -0.5
+VINP    inpc   0    dc {vdd - 0.15 + vid/2} sin({vdd - 0.15 + vid/2}  {ain} {fc}) ac  0.5
+VINN    innc   0    dc {vdd - 0.15 - vid/2} sin({vdd - 0.15 - vid/2} {-ain} {fc}) ac -0.5
 RSP     inps   inp  50
 RSN     inns   inn  50
+
+* A dc sweep of VDIFF moves the differential input, split evenly.
+VDIFF   diff   0    dc 0
+EINP    inps   inpc diff 0  0.5
+EINN    inns   innc diff 0 -0.5
 
 * ----------------------------------------------------------------------------
 * Antenna port and pad load
@@ -36,7 +41,8 @@ CLN     outn   0    100f
 * Code inputs
 * ----------------------------------------------------------------------------
 * Each bit is an ideal source with 20 ps edges behind a CMOS inverter, whose
-* size follows the bit weight like the stage's own drivers.  A dc sweep
+* size follows the bit weight like the stage's own drivers.  VQ0 to VQ7 read
+* the current into each pin.  A dc sweep
 * through the inverters falls back to gmin stepping at every code, so with
 * mode at 1 ideal switches force the pins to the decoded levels instead.
 * Decks that never step the code leave the inverters out (direct at 1).
@@ -58,14 +64,22 @@ B4      s4     0    V = {vdd} * (1 - min(1, v(p4) + codebit(v(code), 4)))
 B5      s5     0    V = {vdd} * (1 - min(1, v(p5) + codebit(v(code), 5)))
 B6      s6     0    V = {vdd} * (1 - min(1, v(p6) + codebit(v(code), 6)))
 B7      s7     0    V = {vdd} * (1 - min(1, v(p7) + codebit(v(code), 7)))
-XINV0   s0     d0   vddd 0 bench_inverter m=1
-XINV1   s1     d1   vddd 0 bench_inverter m=2
-XINV2   s2     d2   vddd 0 bench_inverter m=4
-XINV3   s3     d3   vddd 0 bench_inverter m=8
-XINV4   s4     d4   vddd 0 bench_inverter m=16
-XINV5   s5     d5   vddd 0 bench_inverter m=32
-XINV6   s6     d6   vddd 0 bench_inverter m=64
-XINV7   s7     d7   vddd 0 bench_inverter m=128
+XINV0   s0     q0   vddd 0 bench_inverter m=1
+VQ0     q0     d0   0
+XINV1   s1     q1   vddd 0 bench_inverter m=2
+VQ1     q1     d1   0
+XINV2   s2     q2   vddd 0 bench_inverter m=4
+VQ2     q2     d2   0
+XINV3   s3     q3   vddd 0 bench_inverter m=8
+VQ3     q3     d3   0
+XINV4   s4     q4   vddd 0 bench_inverter m=16
+VQ4     q4     d4   0
+XINV5   s5     q5   vddd 0 bench_inverter m=32
+VQ5     q5     d5   0
+XINV6   s6     q6   vddd 0 bench_inverter m=64
+VQ6     q6     d6   0
+XINV7   s7     q7   vddd 0 bench_inverter m=128
+VQ7     q7     d7   0
 .endif
 BF0     f0     0    V = {vdd} * min(1, v(p0) + codebit(v(code), 0))
 BF1     f1     0    V = {vdd} * min(1, v(p1) + codebit(v(code), 1))

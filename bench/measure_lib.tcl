@@ -14,6 +14,9 @@ namespace eval ::measure {
     variable rf_steps        {1 2 3 4 5 6 7 8 16 32 64 128 255}
     variable carries         {{127 128} {128 127}}
     variable bit_names       {d0 d1 d2 d3 d4 d5 d6 d7}
+
+    # Codes of the sampled DNL, each bit alone and each running sum
+    variable carrier_codes   {0 1 2 3 4 7 8 15 16 31 32 63 64 127 128 255}
     variable number          {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
@@ -273,8 +276,9 @@ proc ::measure::span {time freq} {
 }
 
 # The fundamental is integrated in closed form over the piecewise-linear
-# waveform, so ngspice's uneven time steps need no resampling.
-proc ::measure::fundamental {time values freq path} {
+# waveform, so ngspice's uneven time steps need no resampling.  The phasor
+# is {sine cosine} over the last two whole periods of the run.
+proc ::measure::phasor {time values freq path} {
     variable min_per_period
     lassign [span $time $freq] period first last slack
 
@@ -305,7 +309,12 @@ proc ::measure::fundamental {time values freq path} {
         set imag  [expr {$imag - 2 * $slope * cos($mean) * $chord
                          + ($vb * cos($xb) - $va * cos($xa)) / $omega}]
     }
-    return [expr {hypot($real, $imag) / $period}]
+    return [list [expr {-$imag / $period}] [expr {$real / $period}]]
+}
+
+proc ::measure::fundamental {time values freq path} {
+    lassign [phasor $time $values $freq $path] in_phase quadrature
+    return [expr {hypot($in_phase, $quadrature)}]
 }
 
 proc ::measure::swing {time values freq path} {
@@ -601,6 +610,168 @@ proc ::measure::dnlrf_figures {amplitudes} {
     return $figures
 }
 
+# ----------------------------------------------------------------------------
+# Carrier's amplitude from each bit and its running sum
+# ----------------------------------------------------------------------------
+# The segments share only the loads, so each bit adds its own phasor, but
+# the loads and the pair compress the sum by about 2 % at full code.  The
+# running sums 2^j - 1 give that compression as a complex gain against the
+# magnitude of the summed bits, relative to the gain at bit 0, and every
+# code is code 0 plus the gain at its sum times the sum.  The 16 measured
+# codes are reproduced exactly, and a gain linear in the magnitude at
+# every code.
+
+proc ::measure::complex_gain {knots magnitude} {
+    set count [llength $knots]
+    for {set i 1} {$i < $count - 1} {incr i} {
+        if {$magnitude <= [lindex $knots $i 0]} {
+            break
+        }
+    }
+    lassign [lindex $knots [expr {$i - 1}]] m0 x0 y0
+    lassign [lindex $knots $i] m1 x1 y1
+    set t [expr {($magnitude - $m0) / ($m1 - $m0)}]
+    return [list [expr {$x0 + $t * ($x1 - $x0)}] [expr {$y0 + $t * ($y1 - $y0)}]]
+}
+
+proc ::measure::complex_times {a b} {
+    lassign $a ax ay
+    lassign $b bx by
+    return [list [expr {$ax * $bx - $ay * $by}] [expr {$ax * $by + $ay * $bx}]]
+}
+
+proc ::measure::complex_over {a b} {
+    lassign $a ax ay
+    lassign $b bx by
+    set norm [expr {$bx * $bx + $by * $by}]
+    if {!($norm > 0)} {
+        fail "division by a zero phasor"
+    }
+    return [list [expr {($ax * $bx + $ay * $by) / $norm}] [expr {($ay * $bx - $ax * $by) / $norm}]]
+}
+
+proc ::measure::complex_size {a} {
+    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
+}
+
+proc ::measure::complex_minus {a b} {
+    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
+}
+
+# Returns the magnitudes of codes 0 to 255 and the gain at full code.
+proc ::measure::carrier_model {phasors} {
+    variable carrier_codes
+    if {[llength $phasors] % 2} {
+        fail "phasors are not CODE {SINE COSINE} pairs"
+    }
+    set measured [dict create]
+    foreach {code phasor} $phasors {
+        if {$code ni $carrier_codes} {
+            fail "code $code is not one of [join $carrier_codes {, }]"
+        }
+        if {[dict exists $measured $code]} {
+            fail "code $code measured twice"
+        }
+        if {[llength $phasor] != 2 || ![is_number [lindex $phasor 0]] || ![is_number [lindex $phasor 1]]} {
+            fail "phasor of code $code is not two numbers"
+        }
+        dict set measured $code $phasor
+    }
+    foreach code $carrier_codes {
+        if {![dict exists $measured $code]} {
+            fail "no phasor for code $code"
+        }
+    }
+
+    # bits and the gain curve, lowest bit first
+    set base  [dict get $measured 0]
+    set first [complex_minus [dict get $measured 1] $base]
+    set shares [list $first]
+    set total  $first
+    set knots  [list {0.0 1.0 0.0} [list [complex_size $first] 1.0 0.0]]
+    if {!([lindex $knots 1 0] > 0)} {
+        fail "bit 0 adds no carrier"
+    }
+    # Each bit lies between the running sum below it and the one that it
+    # completes, so its share and that sum's knot are solved together.
+    set previous [complex_size $first]
+    for {set j 1} {$j < 8} {incr j} {
+        set alone [complex_minus [dict get $measured [expr {1 << $j}]] $base]
+        set code  [expr {(2 << $j) - 1}]
+        set sum   [complex_minus [dict get $measured $code] $base]
+        if {!([complex_size $sum] > $previous)} {
+            fail "the running sum at code $code does not grow"
+        }
+        set previous [complex_size $sum]
+        set share $alone
+        for {set pass 0} {$pass < 50} {incr pass} {
+            set next [list [expr {[lindex $total 0] + [lindex $share 0]}] [expr {[lindex $total 1] + [lindex $share 1]}]]
+            set knot [list [complex_size $next] {*}[complex_over $sum $next]]
+            if {!([lindex $knot 0] > [lindex $knots end 0])} {
+                fail "the summed bits do not grow at bit $j"
+            }
+            set share [complex_over $alone [complex_gain [list {*}$knots $knot] [complex_size $share]]]
+        }
+        lappend shares $share
+        set total [list [expr {[lindex $total 0] + [lindex $share 0]}] [expr {[lindex $total 1] + [lindex $share 1]}]]
+        lappend knots [list [complex_size $total] {*}[complex_over $sum $total]]
+    }
+
+    # every code
+    set magnitudes {}
+    for {set c 0} {$c <= 255} {incr c} {
+        set x 0.0
+        set y 0.0
+        for {set k 0} {$k < 8} {incr k} {
+            if {($c >> $k) & 1} {
+                set x [expr {$x + [lindex $shares $k 0]}]
+                set y [expr {$y + [lindex $shares $k 1]}]
+            }
+        }
+        set gain [complex_gain $knots [expr {hypot($x, $y)}]]
+        lassign [complex_times $gain [list $x $y]] x y
+        lappend magnitudes [expr {hypot([lindex $base 0] + $x, [lindex $base 1] + $y)}]
+    }
+
+    lassign [lindex $knots end] - gain_x gain_y
+    return [dict create magnitudes $magnitudes gain [list $gain_x $gain_y]]
+}
+
+proc ::measure::carrier_figures {phasors} {
+    variable rf_steps
+    set model   [carrier_model $phasors]
+    set volts   [dict get $model magnitudes]
+    set figures [dnl_figures $volts]
+    dict set figures compression_pct [expr {100 * (1 - [complex_size [dict get $model gain]])}]
+
+    # the steps that the 4 GHz corner bench measures, for comparison
+    set lsb [expr {1e-3 * [dict get $figures lsb_mv]}]
+    set worst 0.0
+    set code  [lindex $rf_steps 0]
+    foreach c $rf_steps {
+        set dnl [expr {([lindex $volts $c] - [lindex $volts $c-1]) / $lsb - 1}]
+        dict set figures dnl_$c $dnl
+        if {abs($dnl) > $worst} {
+            set worst [expr {abs($dnl)}]
+            set code  $c
+        }
+    }
+    dict set figures steps_lsb  $worst
+    dict set figures steps_code $code
+    return $figures
+}
+
+proc ::measure::read_carrier {dir freq} {
+    variable carrier_codes
+    set phasors {}
+    foreach code $carrier_codes {
+        set path [file join $dir carrier_$code.dat]
+        set data [read_transient $path vod]
+        lappend phasors $code [phasor [dict get $data time] [dict get $data vod] $freq $path]
+    }
+    return $phasors
+}
+
 proc ::measure::leak_figures {a0 a255} {
     if {!($a0 > 0) || !($a255 > 0)} {
         fail "zero carrier amplitude at code 0 or 255"
@@ -744,6 +915,133 @@ proc ::measure::ac_figures {freq gain} {
 }
 
 # ----------------------------------------------------------------------------
+# Envelope bursts
+# ----------------------------------------------------------------------------
+# The active current adds the charge that the code drivers push into the D
+# pins to the supply current, so a gate moved from the stage's own drivers
+# onto a pin stays in the figure.  Current out of a pin is not credited: it
+# is the same gate charge draining to ground on the falling edge.
+
+namespace eval ::measure {
+    variable burst_columns {
+        idd vdd vclamp vddh
+        ipin0 ipin1 ipin2 ipin3 ipin4 ipin5 ipin6 ipin7
+        d0 d1 d2 d3 d4 d5 d6 d7
+    }
+}
+
+# The deck writes one row: start of the first pulse, pulse period and
+# pulse count.
+proc ::measure::read_window {path} {
+    set table [read_table $path]
+    set rows  [llength [dict get $table rows]]
+    if {$rows != 1} {
+        fail "$rows rows instead of 1 in $path"
+    }
+    set start  [lindex [column $table start]  0]
+    set period [lindex [column $table period] 0]
+    set pulses [lindex [column $table pulses] 0]
+    if {!($start >= 0)} {
+        fail "negative start $start in $path"
+    }
+    if {!($period > 0)} {
+        fail "pulse period $period is not positive in $path"
+    }
+    if {$pulses != round($pulses) || $pulses < 1} {
+        fail "pulse count $pulses is not a whole number of at least 1 in $path"
+    }
+    return [dict create start $start period $period pulses [expr {round($pulses)}]]
+}
+
+proc ::measure::integral {time values start stop} {
+    set sum 0.0
+    set points [window $time $values $start $stop]
+    foreach {ta va} [lrange $points 0 end-2] {tb vb} [lrange $points 2 end] {
+        set sum [expr {$sum + 0.5 * ($va + $vb) * ($tb - $ta)}]
+    }
+    return $sum
+}
+
+# Integral of max(0, v) over the piecewise-linear trace, with a segment
+# that crosses zero cut at its crossing.
+proc ::measure::positive_integral {time values start stop} {
+    set sum 0.0
+    set points [window $time $values $start $stop]
+    foreach {ta va} [lrange $points 0 end-2] {tb vb} [lrange $points 2 end] {
+        if {$va >= 0 && $vb >= 0} {
+            set sum [expr {$sum + 0.5 * ($va + $vb) * ($tb - $ta)}]
+        } elseif {$va > 0} {
+            set sum [expr {$sum + 0.5 * $va * $va / ($va - $vb) * ($tb - $ta)}]
+        } elseif {$vb > 0} {
+            set sum [expr {$sum + 0.5 * $vb * $vb / ($vb - $va) * ($tb - $ta)}]
+        }
+    }
+    return $sum
+}
+
+# The window runs from the start of the first pulse to the end of the
+# last, which is also the end of the trace; each pulse ends with a sample
+# at code 0.  The drift compares the clamp node at these two instants, so
+# both readings follow a quiet stretch at code 0.
+proc ::measure::burst_figures {data window path} {
+    set time   [dict get $data time]
+    set start  [dict get $window start]
+    set period [dict get $window period]
+    set stop   [expr {$start + [dict get $window pulses] * $period}]
+
+    # window inside the trace
+    set slack [expr {1e-6 * $period}]
+    if {$start < [lindex $time 0] - $slack || $stop > [lindex $time end] + $slack} {
+        set span [format "%.4f to %.4f ns" [expr {1e9 * $start}] [expr {1e9 * $stop}]]
+        fail "burst window from $span lies outside the trace of $path"
+    }
+    set start    [expr {max($start, [lindex $time 0])}]
+    set stop     [expr {min($stop, [lindex $time end])}]
+    set duration [expr {$stop - $start}]
+
+    # supply and pins
+    set ivdd   [expr {[integral $time [dict get $data idd] $start $stop] / $duration}]
+    set supply [expr {[integral $time [dict get $data vdd] $start $stop] / $duration}]
+    if {!($supply > 0)} {
+        fail "supply of $supply V in $path"
+    }
+    set ipins   0.0
+    set charges {}
+    for {set k 0} {$k < 8} {incr k} {
+        set charge [positive_integral $time [dict get $data ipin$k] $start $stop]
+        set ipins  [expr {$ipins + $charge / $duration}]
+        lappend charges $charge
+    }
+    set figures [dict create \
+        idd_ma   [expr {1e3 * ($ivdd + $ipins)}] \
+        ivdd_ma  [expr {1e3 * $ivdd}] \
+        ipins_ma [expr {1e3 * $ipins}]]
+
+    # clamp node and switched supply
+    set first [value_at $time [dict get $data vclamp] $start]
+    set last  [value_at $time [dict get $data vclamp] $stop]
+    dict set figures drift_mv [expr {1e3 * ($last - $first)}]
+    set levels [lmap {t v} [window $time [dict get $data vddh] $start $stop] {set v}]
+    dict set figures vddh_min_v [tcl::mathfunc::min {*}$levels]
+
+    # pin capacitance
+    for {set k 0} {$k < 8} {incr k} {
+        lassign [logic_edges $time [dict get $data vdd] [dict get $data d$k]] rising
+        set count 0
+        foreach at $rising {
+            if {$at >= $start && $at <= $stop} {
+                incr count
+            }
+        }
+        if {!$count} {
+            fail "no rising edge of d$k in the burst window of $path"
+        }
+        dict set figures cpin${k}_ff [expr {1e15 * [lindex $charges $k] / ($count * $supply)}]
+    }
+    return $figures
+}
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -770,7 +1068,8 @@ proc ::measure::main {arguments} {
     variable carrier_hz
     variable rf_codes
     variable bit_names
-    set usage "usage: measure.tcl step|dnl|dnlrf|swing|leak|ac|wake ?-dir DIR? ?options?"
+    variable burst_columns
+    set usage "usage: measure.tcl step|dnl|dnl_carrier|dnlrf|swing|leak|ac|wake|burst ?-dir DIR? ?options?"
 
     # options
     if {![llength $arguments]} {
@@ -780,6 +1079,8 @@ proc ::measure::main {arguments} {
     switch -- $kind {
         step                 { set allowed {-dir -taumin} }
         dnl - ac - wake      { set allowed {-dir} }
+        burst                { set allowed {-dir} }
+        dnl_carrier          { set allowed {-dir -freq} }
         dnlrf - swing - leak { set allowed {-dir -freq} }
         default              { fail "unknown kind $kind, $usage" }
     }
@@ -813,9 +1114,18 @@ proc ::measure::main {arguments} {
         dnl {
             return [dnl_figures [read_sweep [file join $dir dnl.dat]]]
         }
+        dnl_carrier {
+            return [carrier_figures [read_carrier $dir $freq]]
+        }
         wake {
             set data [read_transient [file join $dir wake.dat] {vod vdd pd nbias idd}]
             return [wake_figures {*}[lmap name {time vod vdd pd nbias idd} {dict get $data $name}]]
+        }
+        burst {
+            set path   [file join $dir burst.dat]
+            set window [read_window [file join $dir burst_window.dat]]
+            set data   [read_transient $path $burst_columns]
+            return [burst_figures $data $window $path]
         }
         ac {
             set data [read_ac [file join $dir ac.dat]]

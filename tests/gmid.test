@@ -20,7 +20,7 @@ set linear  [file join $cases linear.txt]
 set build   [file join $root build gmid tables]
 set limits  [file join $root signoff dca.limits.toml]
 set driver  [file join $root gmid build.tcl]
-set pdk     /opt/pdk
+set pdk     $::env(PDK_ROOT)
 
 testConstraint builtTables [file isfile [file join $build nmos_tt_27.txt]]
 

@@ -13,7 +13,7 @@ make signoff
 make test
 ```
 
-`make gmid` builds the device tables alone (`JOBS=N` runs N ngspice processes at once), `make sim BENCH=swing CORNER=ss` runs one bench alone at one corner in `build/sim/` (tt when no corner is given), and `make studies` runs the studies of `doc/first_cut.rst`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/dca.toml` means that the stage is signed off. A last line of `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, which lists each open row, cell and fault with its reason.
+`make gmid` builds the device tables alone (`JOBS=N` runs N ngspice processes at once), `make sim BENCH=swing CORNER=ss` runs one bench alone at one corner in `build/sim/` (tt when no corner is given, `SEED=N` for mismatch sample N as signoff draws it), and `make studies`, `make -j6 dnl-compare` and `make -j6 dnl-split` run the studies of `doc/first_cut.rst`. The sampled DNL row runs `bench/dnl.tcl` as signoff's command: a mismatch sample measures the 4 GHz carrier at each bit and its running sum (`bench/dnl_carrier.sp`), and a corner sweeps all 256 codes statically (`bench/dnl.sp`). Only a last line of `SIGNOFF PASS` from `signoff run signoff/dca.toml` means that the stage is signed off. A last line of `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, which lists each open row, cell and fault with its reason.
 
 ## 3. Tools
 
