@@ -20,15 +20,10 @@ BIBIAS  0      ibias  I = {ibias} * (1 - min(1, max(0, v(pd) / {vdd})))
 * ----------------------------------------------------------------------------
 * Carrier, 50 ohm per side
 * ----------------------------------------------------------------------------
-VINP    inpc   0    dc {vdd - 0.15 + vid/2} sin({vdd - 0.15 + vid/2}  {ain} {fc}) ac  0.5
-VINN    innc   0    dc {vdd - 0.15 - vid/2} sin({vdd - 0.15 - vid/2} {-ain} {fc}) ac -0.5
+VINP    inps   0    dc {vdd - 0.15 + vid/2} sin({vdd - 0.15 + vid/2}  {ain} {fc}) ac  0.5
+VINN    inns   0    dc {vdd - 0.15 - vid/2} sin({vdd - 0.15 - vid/2} {-ain} {fc}) ac -0.5
 RSP     inps   inp  50
 RSN     inns   inn  50
-
-* A dc sweep of VDIFF moves the differential input, split evenly.
-VDIFF   diff   0    dc 0
-EINP    inps   inpc diff 0  0.5
-EINN    inns   innc diff 0 -0.5
 
 * ----------------------------------------------------------------------------
 * Antenna port and pad load

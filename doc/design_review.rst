@@ -5,8 +5,10 @@ Design review of the amplitude stage (DCA)
 1. Scope
 ========
 
-This table carries every finding of the architecture review (R1 to R28) and the
-cases of the second review of the plan (C1 to C4) into the project. Each row
+This table carries every finding of the architecture review (R1 to R28), the
+findings of the first cut's review that the bench repairs answer (R30, R32,
+R33 and R38) and the cases of the second review of the plan (C1 to C4) into
+the project. Each row
 names the failing case, its severity, what the first cut does about it, and the
 test, run or pending row that covers it. Figures come from the sign-off run of
 ``signoff run signoff/dca.toml`` unless a row names another command. The first
@@ -214,6 +216,52 @@ The findings of the architecture review are listed in the following table.
        ±10 mV; the step bench runs at both ends.
      - Step runs at VX = 0.29 V and 0.31 V at ss_cold and ff_hot_low in
        ``doc/first_cut.rst``.
+   * - R30
+     - high
+     - The burst figure averaged the VDD current alone, while the bench's
+       code inverters drew a quarter of the total unseen, so a stage that
+       drove its switch gates from the pins would pass while drawing more.
+     - ``idd_ma`` adds the positive current into each D pin to the VDD
+       current over the burst. The bench inverters' own capacitance is left
+       out, and each pin's capacitance is in the port table.
+     - ``tests/burst.test`` (a gate drive moved onto a pin cannot lower the
+       figure). The pins' 2.76 mA at tt against a hand count of C·V·f of
+       1.68 mA, and 11.2 to 13.5 mA over the six corners, from ``signoff sim
+       signoff/dca.toml burst --schematic`` on commit 14db7f6
+       (``doc/first_cut.rst`` section 5.2).
+   * - R32
+     - high
+     - Over a long burst the clamp node sags by about 0.2 V, because its
+       pull-up cannot supply the lift charge, and the code-0 output grows.
+     - The burst runs 16 pulses and prints the clamp node's drift and the
+       lowest switched supply. The clamp source is not resized in the first
+       cut.
+     - The burst bench: −137 to −203 mV of drift and a lowest switched
+       supply of 0.87 V at ss_cold, in the same run as R30. The row stays in
+       ``signoff/pending``.
+   * - R33
+     - high
+     - The static split of the DNL spread by device group put two thirds of
+       the MSB carry's variance in the pair segments, but the static bench
+       does not measure the carrier.
+     - The split is repeated on the carrier's amplitude over 40 samples at
+       tt, with the mismatch of the units, the pair, the switches and all
+       other devices switched off in turn.
+     - ``make dnl-split`` on commit 14db7f6 (``doc/first_cut.rst`` section
+       5.3).
+   * - R38
+     - high
+     - The static DNL sweep does not track the carrier's amplitude under
+       mismatch, so the sampled figure is neither the row's quantity nor a
+       bound on it.
+     - The sampled row measures the carrier at each bit and each running sum
+       with 0.75 ns transients at 4 GHz and sums them as phasors with the
+       compression of their sum. A describing function was tried and missed
+       by up to 0.13 LSB. The corners keep the static sweep.
+     - ``tests/dnl.test``. ``make dnl-compare`` on commit 14db7f6: within
+       0.002 LSB of the 4 GHz bench on three samples at tt and three at
+       ff_hot_low. ``signoff sim signoff/dca.toml dnl --schematic``: 0.43 to
+       0.61 LSB at mean + 3σ, every sample with a value.
 
 3. Cases of the second review
 =============================

@@ -113,6 +113,44 @@ corner. A reference of MOS devices alone was not tried.
      - input
      - 0.30 V ± 10 mV
 
+The code pins load the envelope memory's output drivers with the
+capacitances in the next table. Each is the positive charge into the pin per
+rising edge divided by VDD, in the 16-pulse burst of section 5.2
+(``signoff sim signoff/dca.toml burst --schematic`` on commit 14db7f6). They
+add up to 2.9 pF at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Pin
+     - tt (fF)
+     - six corners (fF)
+   * - D0
+     - 10.4
+     - 9.9 to 11.0
+   * - D1
+     - 21.8
+     - 20.6 to 22.8
+   * - D2
+     - 48.7
+     - 44.4 to 52.5
+   * - D3
+     - 87.1
+     - 82.4 to 91.0
+   * - D4
+     - 194.8
+     - 177.7 to 210.0
+   * - D5
+     - 348.4
+     - 329.4 to 364.1
+   * - D6
+     - 779.3
+     - 710.7 to 839.8
+   * - D7
+     - 1424.4
+     - 1342.3 to 1496.1
+
 3. Operating point
 ==================
 
@@ -229,9 +267,9 @@ sampled.
      - met
    * - dnl, mean + 3σ of 40 samples
      - ≤ 0.75 LSB
-     - 0.91 to 1.37; 3 of 160 runs gave no value
-     - ff to ff_hot
-     - missed
+     - 0.43 to 0.61
+     - ss
+     - met
    * - dnl_systematic
      - ≤ 0.75 LSB
      - 0.028
@@ -264,7 +302,7 @@ sampled.
      - missed
    * - active_current, bursts
      - ≤ 6 mA
-     - 10.28
+     - 13.54
      - ff
      - missed
    * - active_current_static
@@ -315,16 +353,19 @@ sampled.
 
 The burst bench and the settling rows read the shortest sample duration τmin
 from ``envelope/tau_min.spice``, which the envelope study writes (210.61 ps on
-channel 15, ``doc/envelope_study.rst``). Their four rows in the table come from
-``.ci/run`` on commit ccc492f, the first with the study, whose schematic and
-benches are those of commit 9c72b56. Every corner reads 118.8 to 119.5 % of
+channel 15, ``doc/envelope_study.rst``). The settling rows in the table come
+from ``.ci/run`` on commit ccc492f, the first with the study, whose schematic
+and benches are those of commit 9c72b56. The rows dnl and active_current come
+from the repaired benches of commit 14db7f6 on the same schematic (sections
+5.2 and 5.3). Every corner reads 118.8 to 119.5 % of
 τmin, which is the 250 ps hold itself, because the one-LSB steps and the
 carries never settle within it (section 5.1). Before the study existed, a
 stand-in file of 210 ps gave 9.57 mA at tt and 10.30 mA at ff_hot
-(``make sim BENCH=burst``), and the study's τmin gives 9.55 and 10.28 mA.
+(``make sim BENCH=burst``), and the study's τmin gives 9.55 and 10.28 mA on
+the two-pulse bench that counted the VDD current alone.
 
-5. Misses against the budgets
-=============================
+5. Binding rows against the budgets
+===================================
 
 5.1 Settling
 ------------
@@ -504,26 +545,275 @@ final value at the six corners (``overshoot_128_43_pct`` in the step bench,
 5.2 Burst current
 -----------------
 
-At τmin = 210.61 ps the bursts draw 9.55 mA at tt and 8.66 to 10.28 mA over
-the six corners (``.ci/run`` on commit ccc492f), against 6 mA and against 5.16
-to 5.32 mA for the lumped B-lead. The static share is 4.75 mA
-(supply bench, tt). A hand count of the switched capacitance per unit (switch
-and clamp gates 2.7 µm, driver gates 8.5 µm, with their drains, about 11 fF
-for each toggle) and 1196 unit toggles in the 14 samples of the bench gives
-about 5.4 mA of gate charge, 12 % above the simulated 4.8 mA. About four
-fifths of it is the drivers' own capacitance, because each unit carries a
-whole driver sized for speed. The budget of architecture section 4.3 counted
-the switches and clamps alone.
+The burst bench runs 16 envelope pulses back to back at τmin = 210.61 ps, as a
+burst of the 15.6 MHz mean-PRF mode does, 23.6 ns in all. Its figure
+``idd_ma`` is the average VDD current plus the positive current into each D
+pin over the burst, so the charge that the envelope memory pushes into the
+pins stays in the row, while the bench inverters' own capacitance, which
+belongs to the memory, does not count (R30). The figures at the six corners
+are listed in the following table (``signoff sim signoff/dca.toml burst
+--schematic`` on commit 14db7f6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 14 14 20 20
+
+   * - Corner
+     - idd_ma (mA)
+     - from VDD (mA)
+     - into pins (mA)
+     - clamp drift (mV)
+     - lowest VDDH (V)
+   * - tt
+     - 12.41
+     - 9.65
+     - 2.76
+     - −202.8
+     - 1.022
+   * - ss
+     - 11.23
+     - 8.90
+     - 2.32
+     - −189.2
+     - 0.891
+   * - ff
+     - 13.54
+     - 10.33
+     - 3.21
+     - −201.1
+     - 1.141
+   * - ff_hot
+     - 13.50
+     - 10.36
+     - 3.14
+     - −139.1
+     - 1.131
+   * - ss_cold
+     - 11.26
+     - 8.90
+     - 2.36
+     - −177.3
+     - 0.866
+   * - ff_hot_low
+     - 11.77
+     - 9.22
+     - 2.54
+     - −136.7
+     - 0.906
+
+The bursts draw 11.2 to 13.5 mA against 6 mA, worst at ff. The two-pulse
+bench of the first cut counted the VDD current alone and read 8.66 to
+10.28 mA. The pins add 2.3 to 3.2 mA, and the longer burst adds the
+clamp node's sag. The clamp node falls by 137 to 203 mV from the start of
+the first pulse to the end of the last (R32), because its pull-up cannot
+supply the charge that lifts the off tails, and the switched supply dips to
+0.87 V at ss_cold and 0.91 V at ff_hot_low (R36). The static share is 4.75 mA
+(supply bench, tt). A 4 ps step limit reads ``idd_ma`` within 0.1 % and the
+drift within 0.1 mV of a 2 ps limit at tt and ff_hot_low.
+
+The pins' share agrees with a hand count within a factor of two. Each unit's
+driver loads its pin with 1.3 µm of NMOS and 3.5 µm of PMOS gate at 0.13 µm,
+6.9 fF at 1.60 and 1.38 fF/µm (device tables at tt, VGS = VDS = 0.6 V), and
+the pins see 299 unit edges in each pulse of 7 τmin. C·V·f then gives
+1.68 mA against the simulated 2.76 mA. The drivers' drains swing against
+their gates, and counting the gate-drain capacitance once more for it gives
+2.28 mA.
+
+Of the VDD share above the static current, most is gate charge. A hand count
+of the switched capacitance per unit on the first cut's two-pulse bench
+(switch and clamp gates 2.7 µm, driver gates 8.5 µm, with their drains,
+about 11 fF for each toggle) gave about 5.4 mA of gate charge, 12 % above the
+4.8 mA simulated then. About four fifths of it is the drivers' own
+capacitance, because each unit carries a whole driver sized for speed. The
+budget of architecture section 4.3 counted the switches and clamps alone.
 
 5.3 DNL
 -------
 
-Over 40 samples the worst static DNL reaches 1.06 (tt), 1.31 (ss), 0.91 (ff)
-and 1.37 LSB (ff_hot) at mean + 3σ, against 0.75 LSB. Without mismatch it is below 0.03 LSB. The unit of 10/2 µm in two
-fingers spreads by about 1.3 % (σ, from the kit's 3.9 mV·µm at its gm/ID), so
-the MSB carry alone spreads by about 16 × 1.3 % = 0.21 LSB. The budget of
-architecture section 4.3 asked for 1.1 %; the worst code over 255 adds to the
-carry's spread. The unit's gate area must grow about twofold.
+The sampled DNL row measures the carrier's amplitude, because the static
+sweep does not track it under mismatch (R38). In each Monte Carlo sample the
+bench (``bench/dnl.tcl`` with ``bench/dnl_carrier.sp``) runs a 0.75 ns
+transient at 4 GHz for 16 codes, code 0, each bit alone and each running sum
+2^j − 1, and takes each code's fundamental as a phasor over the last two
+periods. The segments share only the loads, so each bit adds its own phasor,
+but the loads and the pairs compress the sum by 5.4 to 6.1 % at full code.
+The running sums give that compression as a complex gain against the
+magnitude of the summed bits, and every code is code 0 plus the gain at its
+sum times the sum. The 16 measured codes are reproduced exactly, so every
+carry 2^j is measured directly. A plain sum of the bits alone reads −2.33 LSB
+at the MSB carry at tt without mismatch, where the bench reads 0.004 LSB
+(``make sim BENCH=dnl_carrier``). The corner runs
+keep the whole static sweep of 256 codes, which sees every interaction of
+the codes, for ``dnl_systematic``.
+
+Over 40 samples the worst DNL of the carrier reaches 0.43 (tt), 0.61 (ss),
+0.50 (ff) and 0.50 LSB (ff_hot) at mean + 3σ, and meets the row's 0.75 LSB
+(``signoff sim signoff/dca.toml dnl --schematic`` on commit 14db7f6). The
+static sweep of the first cut read 1.06, 1.31, 0.91 and 1.37 LSB on the same
+draws. Without mismatch the static sweep stays below 0.03 LSB at every
+corner.
+
+The sampled bench and the 4 GHz corner bench (``dnlrf``, 1 ns at 2 ps steps,
+19 codes) were run on the same three samples at tt and at ff_hot_low
+(``make dnl-compare`` on commit 14db7f6). Their worst DNL over the corner
+bench's steps is listed in the next table. Every difference is below the
+0.05 LSB that the method must hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 22 22 26
+
+   * - Corner
+     - Sample
+     - 4 GHz bench (LSB, code)
+     - sampled bench (LSB, code)
+     - sampled, all codes (LSB, code)
+   * - tt
+     - 1
+     - 0.159 (64)
+     - 0.158 (64)
+     - 0.211 (192)
+   * - tt
+     - 2
+     - 0.109 (64)
+     - 0.109 (64)
+     - 0.151 (224)
+   * - tt
+     - 3
+     - 0.160 (32)
+     - 0.159 (32)
+     - 0.195 (192)
+   * - ff_hot_low
+     - 1
+     - 0.132 (255)
+     - 0.130 (32)
+     - 0.187 (192)
+   * - ff_hot_low
+     - 2
+     - 0.185 (128)
+     - 0.186 (128)
+     - 0.186 (128)
+   * - ff_hot_low
+     - 3
+     - 0.179 (128)
+     - 0.180 (128)
+     - 0.248 (192)
+
+The worst code of a sample often lies outside the corner bench's steps, at a
+carry with the MSB on (192 and 224), where the compression adds about
+−0.05 LSB to the carry's own error.
+
+A describing function was tried first and missed. The stage's dc transfer
+over the carrier's ±0.3 V swing, swept for the same 16 codes and turned into
+its fundamental, cost 13 CPU s a sample against about 24 s for the
+transients. On the same six samples its worst DNL differed from the 4 GHz
+bench by +0.13 (tt, sample 1), −0.01, −0.03, +0.08 (ff_hot_low, sample 1),
+−0.11 (ff_hot_low, sample 2) and −0.04 LSB, three misses of 0.05 LSB. The
+error sits at the MSB carry, where the dc transfer gave −0.29 LSB against
+−0.09 LSB at 4 GHz in sample 1 at tt, and no amplitude of the transfer from
+0.20 to 0.30 V fits all of the samples. The trial's deck and script, ``bench/dnl_bits.sp`` and
+``bench/describing.tcl``, are kept in commit 14db7f6 and removed after it.
+
+The split of the spread by device group comes from the 40 samples at tt, run
+again with the mismatch of one group switched off, and with the mismatch of
+every device but one group switched off (``make dnl-split`` on commit
+14db7f6). The units include the bias reference's, and the other devices are
+the clamps, drivers, neutralisers, dump replicas, bias, clamp source, header
+and resistors. A device without mismatch draws no random numbers, so a dummy
+tied to VSS follows each one and draws them, and every other device keeps
+the values of its sample. The worst DNL and the spread of three carries are
+listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Mismatch in
+     - mean (LSB)
+     - σ (LSB)
+     - mean + 3σ
+     - σ at 128
+     - σ at 64
+     - σ at 32
+   * - all devices
+     - 0.213
+     - 0.071
+     - 0.426
+     - 0.177
+     - 0.124
+     - 0.103
+   * - all but the units
+     - 0.173
+     - 0.068
+     - 0.377
+     - 0.156
+     - 0.090
+     - 0.053
+   * - all but the pair
+     - 0.192
+     - 0.080
+     - 0.431
+     - 0.166
+     - 0.110
+     - 0.082
+   * - all but the switches
+     - 0.209
+     - 0.078
+     - 0.443
+     - 0.187
+     - 0.117
+     - 0.097
+   * - all but the others
+     - 0.213
+     - 0.071
+     - 0.425
+     - 0.178
+     - 0.124
+     - 0.103
+   * - the units alone
+     - 0.176
+     - 0.079
+     - 0.414
+     - 0.165
+     - 0.099
+     - 0.078
+   * - the pair alone
+     - 0.169
+     - 0.059
+     - 0.346
+     - 0.155
+     - 0.087
+     - 0.043
+   * - the switches alone
+     - 0.086
+     - 0.022
+     - 0.152
+     - 0.067
+     - 0.035
+     - 0.020
+
+The other devices add nothing. In each sample the carries' errors of the
+three groups alone add up to the error with every device, within a few
+hundredths of an LSB at the MSB carry, so the groups' own spreads are the
+split. Of their summed variances the units take 49 % at the MSB carry, 53 %
+at 64 and 74 % at 32, the pair 43, 41 and 22 %, and the switches 8, 6 and
+5 %. Over these 40 samples the units' and the pair's errors at the MSB carry
+correlate by −0.31 by chance, so the spread with every device (0.177 LSB)
+is smaller than the three alone would give together (0.236 LSB), and
+switching one group off removes less than its own share. On the carrier the
+pair matters about as much as the units at the MSB carry, against two thirds
+to a quarter in the static sweep (R33).
+
+With the KLU solver, 4 of the 160 sampled runs found no operating point at
+one code (tt sample 21 at code 31, ss samples 8 and 32 at codes 0 and 64, ff
+sample 40 at code 7), as did the 4 GHz bench at ff_hot_low sample 2 (code 6)
+and five runs of the studies. Dynamic gmin stepping, true gmin stepping and
+source stepping all failed at the reference loop's input node IBIAS, which
+sits at 0.67 to 0.99 V over the corners against its start value of 0.8 V, or
+at a forcing switch of the bench. The SPARSE solver finds each of them, at a
+quarter more time, so the bench runs the codes that KLU left without data
+again with SPARSE and prints their count as ``sparse_codes``, and the
+studies' runs were repeated with SPARSE in the same way. Every sample now gives a value.
 
 5.4 Swing and bandwidth
 -----------------------
@@ -604,4 +894,9 @@ the studies from
 named corner, and the driver delays from its ``bench/driver.sp`` run. The
 settling and burst rows come from ``.ci/run`` on commit ccc492f with the
 envelope study's τmin, and the burst figures at the crossings from
-``make sim BENCH=burst`` with the stand-in file of section 4.
+``make sim BENCH=burst`` with the stand-in file of section 4. The burst and
+DNL figures of sections 2, 5.2 and 5.3 come from ``signoff sim
+signoff/dca.toml burst --schematic``, ``signoff sim signoff/dca.toml dnl
+--schematic``, ``make dnl-compare`` and ``make dnl-split`` on commit 14db7f6,
+and the describing-function trial from ``make sim BENCH=dnl_bits SEED=N``
+with ``bench/describing.tcl`` on the same commit.
