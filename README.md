@@ -49,22 +49,24 @@ The folders follow the flow, as the following table shows.
 
 ## 5. CI time
 
-CI runs on two cores and must end within 60 minutes, planned at 45. The table gives the CPU seconds of one run of each bench on the full schematic at tt with one thread, measured with `/usr/bin/time` around `make sim BENCH=NAME`, and the runs that `signoff run` makes of it for the locked corners and samples. The envelope study, the device tables and the tests are measured the same way around `make envelope`, `make gmid` and `make test`, on commit 7901fd3 and its successor for the last two.
+CI runs on two cores and must end within 60 minutes, planned at 45. The table gives the CPU seconds of one run of each step with one thread and the runs that `signoff run` makes of each bench for the locked corners and samples. Each step was timed with `/usr/bin/time` on a clean clone of commit 5f6ca23 with an empty HOME, one step after another on two cores of an otherwise idle machine. The benches were timed around `make sim BENCH=NAME` at tt, the sampled DNL as `make sim BENCH=dnl_carrier SEED=1` (the deck that `bench/dnl.tcl` runs in a sample), and the build and the tests around `make layout`, `make envelope`, `make gmid` and `make test`.
 
 | Step | CPU s a run | Runs | CPU min |
 |---|---|---|---|
-| swing | 7.9 | 86 | 11.3 |
-| ac | 1.9 | 46 | 1.5 |
-| dnl | 20.3 | 166 | 56.2 |
-| offset | 1.1 | 166 | 3.0 |
-| supply | 2.6 | 46 | 2.0 |
-| step | 17.9 | 46 | 13.7 |
-| dnlrf | 47.9 | 6 | 4.8 |
-| leak | 5.6 | 6 | 0.6 |
-| burst | 15.0 | 6 | 1.5 |
-| envelope study | 33.5 | 1 | 0.6 |
-| device tables | 127.1 | 1 | 2.1 |
-| tests | 60.5 | 1 | 1.0 |
-| total | | 577 | 98.3 |
+| swing | 4.5 | 86 | 6.5 |
+| ac | 1.0 | 46 | 0.7 |
+| dnl at the corners, static sweep | 13.3 | 6 | 1.3 |
+| dnl in the samples, carrier | 18.9 | 160 | 50.4 |
+| offset | 0.8 | 166 | 2.3 |
+| supply | 1.9 | 46 | 1.5 |
+| step | 15.0 | 46 | 11.5 |
+| dnlrf | 43.8 | 6 | 4.4 |
+| leak | 5.2 | 6 | 0.5 |
+| burst, 16 pulses | 28.5 | 6 | 2.9 |
+| layout | 7.6 | 1 | 0.1 |
+| envelope study | 35.2 | 1 | 0.6 |
+| device tables | 97.6 | 1 | 1.6 |
+| tests | 38.7 | 1 | 0.6 |
+| total | | 578 | 85.0 |
 
-The device tables are timed around `make gmid` with its two jobs, and take 90 s on two cores, of which about 40 s is the serial reading of the 30 tables. The benches take 47 minutes on two cores, and the build, the study, the tables, the tests and the layout checks about four more, so the projection is 51 minutes, over the 45 planned. `.ci/run` on a clean clone with an empty HOME and two cores ended in 56 minutes (3353 s) on commit dcae6b6 and in 65 minutes (3916 s) on commit a607e8b, each alone on the machine, with the same benches. The second run passed the 60-minute limit. Commit 9c72b56, the first cut without the study, had ended in 48 minutes. The study, the tests and the full burst runs explain about 2 minutes of the difference. The rest was not traced, and single bench runs on the same machine were faster than the table (dnl 16.1 CPU s, swing 5.7), so the spread between runs of the same work is several minutes and the locked DNL sweeps leave two cores no margin. The static DNL sweep is most of it, because every code change makes Newton pass through the bit's driver, about 20 iterations a code, and 166 sweeps are locked. What was done: the KLU solver (a third faster on the sweeps with equal figures), the benches' inverters left out where the code never steps, a start value for the reference node that saves the first operating point's gmin stepping, and the step bench's final values taken by nine operating points instead of a whole sweep. The burst bench and the settling rows read τmin from `envelope/tau_min.spice` since commit ccc492f, so the burst runs now take their full time.
+The benches take 82 CPU minutes and the build and the tests three more, which projects 43 minutes on two cores. `.ci/run` on a clean clone of the same commit with an empty HOME and two cores, alone on the machine, ended in 52 minutes (3099 s), of which the benches took 49 minutes, so two parallel runs share the cores at about 85 % of the table's speed. The sampled DNL is three fifths of the CPU time. Each sample runs 16 transients of 0.75 ns, and the operating point at each code takes about 0.6 s of the 18.9 s. A describing function of the stage's dc transfer cost 13 CPU s a sample but missed the 4 GHz figure (`doc/first_cut.rst` section 5.3). Earlier runs of `.ci/run` took 56, 65 and 62 minutes (commits dcae6b6, a607e8b and 67f8545) with slower single runs than the table's, the last with other jobs on the machine's remaining cores, so a loaded machine leaves little margin. What was done to save time: the KLU solver (a third faster on the sweeps with equal figures), the benches' inverters left out where the code never steps, a start value for the reference node that saves the first operating point's gmin stepping, the step bench's final values taken by nine operating points instead of a whole sweep, a 4 ps step limit in the burst and the carrier transients, and SPARSE only for the codes that KLU cannot start.
