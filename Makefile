@@ -135,49 +135,29 @@ COMPARE_SAMPLES := 1 2 3
 SPLIT_SAMPLES   := $(shell seq 1 40)
 SPLIT_GROUPS    := units pair switches others all_but_units all_but_pair all_but_switches
 DNL_STUDY       := $(STUDY)/dnl
-EXACT           := awk -v devices="$$devices" -v others="$$others" \
-                   '{ model = 0; for (i = 2; i <= NF; i++) if ($$i ~ /^(sg13_|rppd$$)/) { model = i; break } } \
-                   model && ((devices != "" && $$1 ~ "^(" devices ")$$") || (others != "" && $$1 !~ "^(" others ")$$")) { \
-                   print $$0 " mm_ok=0"; $$1 = $$1 "D"; for (i = 2; i < model; i++) $$i = "VSS"; print; next } { print }'
 
-$(STUDY)/exact_units/dca.spice: netlist/dca.spice netlist/dca_unit.spice netlist/dca_switch.spice
+# Each group's edits are FILE:MODE=NAMES.  devices= switches the named
+# devices off, others= all devices but the named ones.
+EXACT_units            := dca_unit:devices=XM1
+EXACT_pair             := dca:devices=XMP,XMN
+EXACT_switches         := dca_switch:devices=XMTAIL,XMDUMP
+EXACT_others           := dca:others=XMP,XMN
+EXACT_all_but_units    := dca:others=NONE dca_switch:others=NONE
+EXACT_all_but_pair     := dca:others=XMP,XMN dca_unit:others=NONE dca_switch:others=NONE
+EXACT_all_but_switches := dca:others=NONE dca_unit:others=NONE
+EXACT                  := awk -v mode="$$mode" -v names="$$names" \
+    'BEGIN { gsub(/,/, "|", names); pattern = "^(" names ")$$" } \
+     { model = 0; for (i = 2; i <= NF; i++) if ($$i ~ /^(sg13_|rppd$$)/) { model = i; break } } \
+     model && ((mode == "devices") == ($$1 ~ pattern)) { \
+         print $$0 " mm_ok=0"; $$1 = $$1 "D"; for (i = 2; i < model; i++) $$i = "VSS"; print; next } \
+     { print }'
+
+$(STUDY)/exact_%/dca.spice: netlist/dca.spice netlist/dca_unit.spice netlist/dca_switch.spice
 	mkdir -p $(@D)
 	cp $^ $(@D)/
-	devices='XM1' && $(EXACT) netlist/dca_unit.spice > $(@D)/dca_unit.spice
-
-$(STUDY)/exact_pair/dca.spice: netlist/dca.spice netlist/dca_unit.spice netlist/dca_switch.spice
-	mkdir -p $(@D)
-	cp $^ $(@D)/
-	devices='XMP|XMN' && $(EXACT) netlist/dca.spice > $(@D)/dca.spice
-
-$(STUDY)/exact_switches/dca.spice: netlist/dca.spice netlist/dca_unit.spice netlist/dca_switch.spice
-	mkdir -p $(@D)
-	cp $^ $(@D)/
-	devices='XMTAIL|XMDUMP' && $(EXACT) netlist/dca_switch.spice > $(@D)/dca_switch.spice
-
-$(STUDY)/exact_others/dca.spice: netlist/dca.spice netlist/dca_unit.spice netlist/dca_switch.spice
-	mkdir -p $(@D)
-	cp $^ $(@D)/
-	others='XMP|XMN' && $(EXACT) netlist/dca.spice > $(@D)/dca.spice
-
-$(STUDY)/exact_all_but_units/dca.spice: netlist/dca.spice netlist/dca_unit.spice netlist/dca_switch.spice
-	mkdir -p $(@D)
-	cp $^ $(@D)/
-	others='NONE' && $(EXACT) netlist/dca.spice > $(@D)/dca.spice
-	others='NONE' && $(EXACT) netlist/dca_switch.spice > $(@D)/dca_switch.spice
-
-$(STUDY)/exact_all_but_pair/dca.spice: netlist/dca.spice netlist/dca_unit.spice netlist/dca_switch.spice
-	mkdir -p $(@D)
-	cp $^ $(@D)/
-	others='XMP|XMN' && $(EXACT) netlist/dca.spice > $(@D)/dca.spice
-	others='NONE' && $(EXACT) netlist/dca_unit.spice > $(@D)/dca_unit.spice
-	others='NONE' && $(EXACT) netlist/dca_switch.spice > $(@D)/dca_switch.spice
-
-$(STUDY)/exact_all_but_switches/dca.spice: netlist/dca.spice netlist/dca_unit.spice netlist/dca_switch.spice
-	mkdir -p $(@D)
-	cp $^ $(@D)/
-	others='NONE' && $(EXACT) netlist/dca.spice > $(@D)/dca.spice
-	others='NONE' && $(EXACT) netlist/dca_unit.spice > $(@D)/dca_unit.spice
+	for edit in $(EXACT_$*); do \
+	    file=$${edit%%:*} && setting=$${edit#*:} && mode=$${setting%%=*} && names=$${setting#*=} && \
+	    $(EXACT) netlist/$$file.spice > $(@D)/$$file.spice || exit 1; done
 
 define compare_run
 $(DNL_STUDY)/$(1)_$(2)_$(3).txt:

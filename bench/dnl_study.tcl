@@ -10,12 +10,9 @@ proc fail {message} {
 }
 
 proc figures {path} {
-    if {![file isfile $path]} {
-        fail "missing file $path"
+    if {[catch {::measure::read_text $path} text]} {
+        fail $text
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     set result [dict create]
     foreach line [split $text \n] {
         if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value]} {

@@ -738,6 +738,7 @@ proc ::measure::carrier_model {phasors} {
 }
 
 proc ::measure::carrier_figures {phasors} {
+    variable rf_codes
     variable rf_steps
     set model   [carrier_model $phasors]
     set volts   [dict get $model magnitudes]
@@ -745,19 +746,16 @@ proc ::measure::carrier_figures {phasors} {
     dict set figures compression_pct [expr {100 * (1 - [complex_size [dict get $model gain]])}]
 
     # the steps that the 4 GHz corner bench measures, for comparison
-    set lsb [expr {1e-3 * [dict get $figures lsb_mv]}]
-    set worst 0.0
-    set code  [lindex $rf_steps 0]
-    foreach c $rf_steps {
-        set dnl [expr {([lindex $volts $c] - [lindex $volts $c-1]) / $lsb - 1}]
-        dict set figures dnl_$c $dnl
-        if {abs($dnl) > $worst} {
-            set worst [expr {abs($dnl)}]
-            set code  $c
-        }
+    set amplitudes [dict create]
+    foreach c $rf_codes {
+        dict set amplitudes $c [lindex $volts $c]
     }
-    dict set figures steps_lsb  $worst
-    dict set figures steps_code $code
+    set steps [dnlrf_figures $amplitudes]
+    foreach c $rf_steps {
+        dict set figures dnl_$c [dict get $steps dnl_$c]
+    }
+    dict set figures steps_lsb  [dict get $steps dnl_lsb]
+    dict set figures steps_code [dict get $steps dnl_code]
     return $figures
 }
 

@@ -117,9 +117,7 @@ foreach entry $tables {
     set path [file join $folder tables $name.txt]
     if {[catch {
         ::gmid::check_log [file join $run run.log] $rows
-        set channel [open [file join $run body.txt] r]
-        set body [read $channel]
-        close $channel
+        set body [::gmid::read_text [file join $run body.txt] "table body"]
         set channel [open $path w]
         puts -nonewline $channel [::gmid::table_header $device $process $temperature]
         puts -nonewline $channel $body

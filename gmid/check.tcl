@@ -78,9 +78,7 @@ if {[llength $failures]} {
 
 foreach device [dict keys $::gmid::devices] {
     set log [file join $folder check $device run.log]
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text [::gmid::read_text $log "ngspice log"]
     foreach name {id gm cgg} {
         if {![regexp -line "^$name = (\\S+)" $text -> value] || ![::gmid::is_number $value]} {
             fail "$log has no $name"
@@ -113,9 +111,7 @@ if {[catch {
 } message]} {
     fail $message
 }
-set channel [open [file join $folder pelgrom.txt] r]
-set text [read $channel]
-close $channel
+set text [::gmid::read_text [file join $folder pelgrom.txt] "Pelgrom fit"]
 lassign [lindex $::gmid::geometries end] w l
 foreach device [dict keys $::gmid::devices] {
     if {[catch {::gmid::kit_mismatch $library $device} kit_values]} {

@@ -48,6 +48,16 @@ proc ::gmid::is_number {text} {
     return [regexp $number $text]
 }
 
+proc ::gmid::read_text {path what} {
+    if {![file isfile $path]} {
+        fail "no $what $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc ::gmid::device_model {device} {
     variable devices
     if {![dict exists $devices $device]} {
@@ -92,9 +102,7 @@ proc ::gmid::kit_spiceinit {root kit} {
 # Process corners in the order of the model library, without the mismatch
 # and statistical sections.
 proc ::gmid::processes {library} {
-    set channel [open $library r]
-    set text [read $channel]
-    close $channel
+    set text  [read_text $library "model library"]
     set found {}
     foreach {- name} [regexp -all -inline -line {^\.LIB\s+mos_([a-z]+)\s*$} $text] {
         if {$name ni $found} {
@@ -112,12 +120,7 @@ proc ::gmid::processes {library} {
 proc ::gmid::kit_mismatch {library device} {
     set model [device_model $device]
     set path [file join [file dirname $library] sg13g2_moslv_mismatch.lib]
-    if {![file isfile $path]} {
-        fail "no mismatch parameters $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "mismatch parameters"]
     set result [dict create]
     foreach {name key scale} {delvto_mm delvto 1 factuo_mm factuo 1 dw_mm width 1e6 dl_mm length 1e6} {
         set pattern "^\\.param\\s+sg13g2_lv_${device}_$name\\s*=\\s*(\\S+)"
@@ -131,12 +134,7 @@ proc ::gmid::kit_mismatch {library device} {
 
 # Corners of the specification: name -> {process vdd temp}
 proc ::gmid::read_corners {path} {
-    if {![file isfile $path]} {
-        fail "no limits file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "limits file"]
     set corners [dict create]
     set current {}
     foreach line [concat [split $text \n] {[end]}] {
@@ -338,12 +336,7 @@ proc ::gmid::drain_run {channel folder} {
 
 # The log must report every row of the sweep and no error.
 proc ::gmid::check_log {path rows} {
-    if {![file isfile $path]} {
-        fail "no ngspice log $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "ngspice log"]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)} $line]} {
             fail "$path: [string trim $line]"
@@ -369,12 +362,7 @@ proc ::gmid::check_log {path rows} {
 
 proc ::gmid::read_table {path} {
     variable columns
-    if {![file isfile $path]} {
-        fail "no table $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path table]
     set start [string first "\ndata\n" $text]
     if {$start < 0} {
         fail "$path has no data line"
@@ -722,12 +710,7 @@ proc ::gmid::mismatch_deck {device body} {
 }
 
 proc ::gmid::read_sweep {path instances points} {
-    if {![file isfile $path]} {
-        fail "no sweep data $path"
-    }
-    set channel [open $path r]
-    set rows [split [string trim [read $channel]] \n]
-    close $channel
+    set rows [split [string trim [read_text $path "sweep data"]] \n]
     if {[llength $rows] != $points} {
         fail "$path has [llength $rows] rows instead of $points"
     }
@@ -847,12 +830,7 @@ proc ::gmid::pelgrom_fit {points} {
 # Reads the fit file that the sizer reads: device -> {a_vt a_vt_error
 # a_beta a_beta_error}, in mV um and % um.
 proc ::gmid::read_pelgrom {path} {
-    if {![file isfile $path]} {
-        fail "no Pelgrom fit $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [read_text $path "Pelgrom fit"] \n]
     set header {device a_vt_mv_um a_vt_error a_beta_pct_um a_beta_error geometries samples seed}
     set result [dict create]
     set seen 0

@@ -22,7 +22,6 @@ set limits  [file join $root signoff dca.limits.toml]
 set driver  [file join $root gmid build.tcl]
 set pdk     $::env(PDK_ROOT)
 
-testConstraint builtTables [file isfile [file join $build nmos_tt_27.txt]]
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -483,9 +482,10 @@ test run-1.1 {a crashed ngspice is reported with its folder} -setup {
 # ----------------------------------------------------------------------------
 # Built tables
 # ----------------------------------------------------------------------------
-# Skipped unless build/gmid holds the tables of gmid/build.tcl.
+# This case needs the tables of make gmid, which make test builds first, and
+# fails without them.
 
-test built-1.1 {the built nmos table solves gm/ID 10 and back} -constraints builtTables -body {
+test built-1.1 {the built nmos table solves gm/ID 10 and back} -body {
     set handle [::gmid::table $build nmos tt 27]
     set bias   {l 1.0 vds 0.6 vsb 0}
     set vgs    [::gmid::lookup $handle vgs {*}$bias gm_id 10]
