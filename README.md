@@ -69,4 +69,4 @@ CI runs on two cores and must end within 60 minutes, planned at 45. The table gi
 | tests | 38.7 | 1 | 0.6 |
 | total | | 578 | 85.0 |
 
-The benches take 82 CPU minutes and the build and the tests three more, which projects 43 minutes on two cores. `.ci/run` on a clean clone of the same commit with an empty HOME and two cores, alone on the machine, ended in 52 minutes (3099 s), of which the benches took 49 minutes, so two parallel runs share the cores at about 85 % of the table's speed. The sampled DNL is three fifths of the CPU time. Each sample runs 16 transients of 0.75 ns, and the operating point at each code takes about 0.6 s of the 18.9 s. A describing function of the stage's dc transfer cost 13 CPU s a sample but missed the 4 GHz figure (`doc/first_cut.rst` section 5.3). Earlier runs of `.ci/run` took 56, 65 and 62 minutes (commits dcae6b6, a607e8b and 67f8545) with slower single runs than the table's, the last with other jobs on the machine's remaining cores, so a loaded machine leaves little margin. What was done to save time: the KLU solver (a third faster on the sweeps with equal figures), the benches' inverters left out where the code never steps, a start value for the reference node that saves the first operating point's gmin stepping, the step bench's final values taken by nine operating points instead of a whole sweep, a 4 ps step limit in the burst and the carrier transients, and SPARSE only for the codes that KLU cannot start.
+The benches take 82 CPU minutes and the build and the tests three more, which projects 43 minutes on two cores. `.ci/run` on a clean clone of the same commit with an empty HOME and two cores, alone on the machine, ended in 52 minutes (3099 s), of which the benches took 49 minutes, so two parallel runs share the cores at about 85 % of the table's speed. The same run on commit 1c00fda, whose benches are those of 5f6ca23, ended in 58 minutes (3479 s), so the spread between runs of the same work is about six minutes and leaves two minutes of margin. The sampled DNL is three fifths of the CPU time. Each sample runs 16 transients of 0.75 ns, and the operating point at each code takes about 0.6 s of the 18.9 s. A describing function of the stage's dc transfer cost 13 CPU s a sample but missed the 4 GHz figure (`doc/first_cut.rst` section 5.3). Earlier runs of `.ci/run` took 56, 65 and 62 minutes (commits dcae6b6, a607e8b and 67f8545) with slower single runs than the table's, the last with other jobs on the machine's remaining cores, so a loaded machine leaves little margin. What was done to save time: the KLU solver (a third faster on the sweeps with equal figures), the benches' inverters left out where the code never steps, a start value for the reference node that saves the first operating point's gmin stepping, the step bench's final values taken by nine operating points instead of a whole sweep, a 4 ps step limit in the burst and the carrier transients, and SPARSE only for the codes that KLU cannot start.
