@@ -11,7 +11,7 @@ CELLS    := dca_unit dca_switch
 BENCHES  := swing ac dnl dnlrf offset step supply burst leak
 BENCH    ?= swing
 
-.PHONY: all layout stimulus envelope gmid test signoff sim studies dnl-compare dnl-split clean
+.PHONY: all layout stimulus envelope gmid test signoff sim studies dnl-compare dnl-split attempt shares topology-a clean
 
 all: layout stimulus envelope gmid
 
@@ -98,9 +98,15 @@ sim: stimulus
 # Studies for doc/first_cut.rst, run outside CI
 # ----------------------------------------------------------------------------
 
+# ATTEMPT=N takes the netlist of attempt N of the second cut
+# (doc/settling_attempts.rst) and keeps its runs apart.
+
 CORNERS    := tt ss ff ff_hot ss_cold ff_hot_low
 CROSSINGS  := sf_low_hot sf_low_cold sf_high_hot sf_high_cold fs_low_hot fs_low_cold fs_high_hot fs_high_cold
-STUDY      := build/study
+ATTEMPT    ?=
+NETDIR     := $(if $(ATTEMPT),netlist/attempts/$(ATTEMPT),netlist)
+STUDY      := build/study$(if $(ATTEMPT),/attempt_$(ATTEMPT))
+PREFIX     := $(if $(ATTEMPT),attempt$(ATTEMPT)_)
 
 $(STUDY)/dca_noneut.spice: netlist/dca.spice netlist/dca_unit.spice netlist/dca_switch.spice
 	mkdir -p $(STUDY)
@@ -110,7 +116,6 @@ $(STUDY)/dca_noneut.spice: netlist/dca.spice netlist/dca_unit.spice netlist/dca_
 studies: $(STUDY)/dca_noneut.spice
 	for corner in $(CORNERS); do $(MAKE) -s sim BENCH=levels CORNER=$$corner; done
 	$(MAKE) -s sim BENCH=wake
-	$(MAKE) -s sim BENCH=driver
 	$(MAKE) -s sim BENCH=dnlrf NETLIST=$(STUDY)/dca_noneut.spice TAG=noneut
 	$(MAKE) -s sim BENCH=leak NETLIST=$(STUDY)/dca_noneut.spice TAG=noneut
 	for corner in ss_cold ff_hot_low; do for vx in 0.29 0.31; do \
@@ -133,7 +138,7 @@ studies: $(STUDY)/dca_noneut.spice
 COMPARE_CORNERS := tt ff_hot_low
 COMPARE_SAMPLES := 1 2 3
 SPLIT_SAMPLES   := $(shell seq 1 40)
-SPLIT_GROUPS    := units pair switches others all_but_units all_but_pair all_but_switches
+SPLIT_GROUPS    ?= units pair switches others all_but_units all_but_pair all_but_switches
 DNL_STUDY       := $(STUDY)/dnl
 
 # Each group's edits are FILE:MODE=NAMES.  devices= switches the named
@@ -152,12 +157,12 @@ EXACT                  := awk -v mode="$$mode" -v names="$$names" \
          print $$0 " mm_ok=0"; $$1 = $$1 "D"; for (i = 2; i < model; i++) $$i = "VSS"; print; next } \
      { print }'
 
-$(STUDY)/exact_%/dca.spice: netlist/dca.spice netlist/dca_unit.spice netlist/dca_switch.spice
+$(STUDY)/exact_%/dca.spice: $(NETDIR)/dca.spice $(NETDIR)/dca_unit.spice $(NETDIR)/dca_switch.spice
 	mkdir -p $(@D)
 	cp $^ $(@D)/
 	for edit in $(EXACT_$*); do \
 	    file=$${edit%%:*} && setting=$${edit#*:} && mode=$${setting%%=*} && names=$${setting#*=} && \
-	    $(EXACT) netlist/$$file.spice > $(@D)/$$file.spice || exit 1; done
+	    $(EXACT) $(NETDIR)/$$file.spice > $(@D)/$$file.spice || exit 1; done
 
 define compare_run
 $(DNL_STUDY)/$(1)_$(2)_$(3).txt:
@@ -171,8 +176,8 @@ $(foreach bench,dnlrf dnl_carrier,$(foreach corner,$(COMPARE_CORNERS),$(foreach 
 define split_run
 $(DNL_STUDY)/$(1)_$(2).txt: $(if $(filter all,$(1)),,$(STUDY)/exact_$(1)/dca.spice)
 	mkdir -p $(DNL_STUDY)
-	$(MAKE) -s sim BENCH=dnl_carrier SEED=$(2) TAG=$(1)_sample_$(2) \
-	    NETLIST=$(if $(filter all,$(1)),netlist/dca.spice,$(STUDY)/exact_$(1)/dca.spice) > $$@.part
+	$(MAKE) -s sim BENCH=dnl_carrier SEED=$(2) TAG=$(PREFIX)$(1)_sample_$(2) \
+	    NETLIST=$(if $(filter all,$(1)),$(NETDIR)/dca.spice,$(STUDY)/exact_$(1)/dca.spice) > $$@.part
 	mv $$@.part $$@
 endef
 $(foreach group,all $(SPLIT_GROUPS),$(foreach seed,$(SPLIT_SAMPLES),$(eval $(call split_run,$(group),$(seed)))))
@@ -182,6 +187,75 @@ dnl-compare: $(foreach bench,dnlrf dnl_carrier,$(foreach corner,$(COMPARE_CORNER
 
 dnl-split: $(foreach group,all $(SPLIT_GROUPS),$(foreach seed,$(SPLIT_SAMPLES),$(DNL_STUDY)/$(group)_$(seed).txt))
 	tclsh bench/dnl_study.tcl split $(DNL_STUDY)
+
+# ----------------------------------------------------------------------------
+# Attempts of the second cut, run outside CI
+# ----------------------------------------------------------------------------
+# make -j6 attempt ATTEMPT=N runs attempt N through the corner benches and
+# the carrier DNL at tt and ff_hot, with the tt samples split by the device
+# group whose mismatch alone is kept.
+
+ATTEMPT_BENCHES := step burst swing ac supply leak levels
+ATTEMPT_GROUPS  := all_but_units all_but_pair all_but_switches
+
+define corner_run
+$(STUDY)/corners/$(1)_$(2).txt:
+	mkdir -p $(STUDY)/corners
+	$(MAKE) -s sim BENCH=$(1) CORNER=$(2) NETLIST=$(NETDIR)/dca.spice TAG=$(PREFIX)$(2) > $$@.part
+	mv $$@.part $$@
+endef
+$(foreach bench,$(ATTEMPT_BENCHES),$(foreach corner,$(CORNERS),$(eval $(call corner_run,$(bench),$(corner)))))
+
+define hot_run
+$(DNL_STUDY)/ff_hot_$(1).txt:
+	mkdir -p $(DNL_STUDY)
+	$(MAKE) -s sim BENCH=dnl_carrier CORNER=ff_hot SEED=$(1) NETLIST=$(NETDIR)/dca.spice \
+	    TAG=$(PREFIX)ff_hot_sample_$(1) > $$@.part
+	mv $$@.part $$@
+endef
+$(foreach seed,$(SPLIT_SAMPLES),$(eval $(call hot_run,$(seed))))
+
+attempt: $(foreach bench,$(ATTEMPT_BENCHES),$(foreach corner,$(CORNERS),$(STUDY)/corners/$(bench)_$(corner).txt)) \
+         $(foreach group,all $(ATTEMPT_GROUPS),$(foreach seed,$(SPLIT_SAMPLES),$(DNL_STUDY)/$(group)_$(seed).txt)) \
+         $(foreach seed,$(SPLIT_SAMPLES),$(DNL_STUDY)/ff_hot_$(seed).txt)
+	tclsh bench/attempt_study.tcl $(STUDY)
+
+# ----------------------------------------------------------------------------
+# Time shares of the chosen cut, run outside CI
+# ----------------------------------------------------------------------------
+# The probe without the units' drain capacitance copies each unit's current
+# from a replica held at 0.35 V into its drain node, so the drain node keeps
+# only the switches' capacitance.
+
+$(STUDY)/ideal_units/dca.spice: $(NETDIR)/dca.spice $(NETDIR)/dca_unit.spice $(NETDIR)/dca_switch.spice
+	mkdir -p $(@D)
+	cp $(NETDIR)/dca_unit.spice $(NETDIR)/dca_switch.spice $(@D)/
+	sed -E 's/^XU( +)X( +)NBIAS VSS( +)dca_unit( +)m=\{weight\}$$/XU XR NBIAS VSS dca_unit m={weight}\nVXR XR VSS 0.35\nFU X VSS VXR -1/' \
+	    $(NETDIR)/dca.spice > $@
+	grep -q "^FU X VSS VXR -1" $@
+
+shares: $(STUDY)/ideal_units/dca.spice
+	for corner in tt ss_cold; do \
+	    $(MAKE) -s sim BENCH=step CORNER=$$corner NETLIST=$(NETDIR)/dca.spice TAG=$(PREFIX)shares_$$corner > /dev/null && \
+	    $(MAKE) -s sim BENCH=step CORNER=$$corner NETLIST=$(STUDY)/ideal_units/dca.spice TAG=$(PREFIX)ideal_units_$$corner > /dev/null && \
+	    echo "$$corner, second cut" && tclsh bench/settle_study.tcl build/sim/step/$(PREFIX)shares_$$corner -margin 20 && \
+	    echo "$$corner, no unit drain capacitance" && tclsh bench/settle_study.tcl build/sim/step/$(PREFIX)ideal_units_$$corner -margin 20 \
+	    || exit 1; done
+
+# ----------------------------------------------------------------------------
+# Topology A from the chosen cut, run outside CI
+# ----------------------------------------------------------------------------
+# The eight segment tails tied into one make the single pair of topology A
+# with its whole array and all clamps on one tail.
+
+$(STUDY)/topology_a/dca.spice: $(NETDIR)/dca.spice $(NETDIR)/dca_unit.spice $(NETDIR)/dca_switch.spice
+	mkdir -p $(@D)
+	cp $(NETDIR)/dca_unit.spice $(NETDIR)/dca_switch.spice $(@D)/
+	sed -E 's/ TAIL[0-7] / TAIL /' $(NETDIR)/dca.spice > $@
+
+topology-a: $(STUDY)/topology_a/dca.spice
+	for corner in tt ss_cold; do \
+	    $(MAKE) -s sim BENCH=step CORNER=$$corner NETLIST=$(STUDY)/topology_a/dca.spice TAG=$(PREFIX)topology_a_$$corner; done
 
 clean:
 	rm -rf build

@@ -6,13 +6,15 @@ Design review of the amplitude stage (DCA)
 ========
 
 This table carries every finding of the architecture review (R1 to R28), the
-findings of the first cut's review that the bench repairs answer (R30, R32,
-R33 and R38) and the cases of the second review of the plan (C1 to C4) into
-the project. Each row
-names the failing case, its severity, what the first cut does about it, and the
-test, run or pending row that covers it. Figures come from the sign-off run of
-``signoff run signoff/dca.toml`` unless a row names another command. The first
-cut and its figures are described in ``doc/first_cut.rst``.
+findings of the first cut's review that the bench repairs and the second cut
+answer (R29 to R33, R35, R36 and R38) and the cases of the second review of
+the plan (C1 to C4) into the project. Each row names the failing case, its
+severity, what the stage does about it, and the test, run or pending row that
+covers it. Figures come from the sign-off run of ``signoff run
+signoff/dca.toml`` unless a row names another command. The first cut and its
+figures are described in ``doc/first_cut.rst``, the attempts of the second
+cut in ``doc/settling_attempts.rst`` and the second cut in
+``doc/second_cut.rst``.
 
 2. Findings
 ===========
@@ -26,7 +28,7 @@ The findings of the architecture review are listed in the following table.
    * - ID
      - Severity
      - Failing case
-     - First cut
+     - Stage
      - Covered by
    * - R1
      - high
@@ -216,6 +218,22 @@ The findings of the architecture review are listed in the following table.
        ±10 mV; the step bench runs at both ends.
      - Step runs at VX = 0.29 V and 0.31 V at ss_cold and ff_hot_low in
        ``doc/first_cut.rst``.
+   * - R29
+     - high
+     - Large rising steps took 165 to 182 ps at tt: 51 ps from the pin to
+       the tail gate, about 80 ps of tail ramp and about 30 ps at the output
+       node.
+     - The second cut drives the tail switch and the clamp from the pin and
+       the dump switch through one inverter. Its steps from code 0 settle in
+       86 to 129 ps at ss_cold before the next edge (49 to 61 ps of ramp,
+       37 to 68 ps of rise), but every step that turns a bit on reads the
+       whole hold, because the next step's falling pins move the tails
+       before their 50 % point. Four attempts and a written bound show the
+       row out of reach for this topology at the charge that row 6 leaves.
+     - ``doc/settling_attempts.rst`` (``make -j6 attempt ATTEMPT=N`` for
+       N = 1 to 4, ``make topology-a``); ``doc/second_cut.rst`` section 5.1
+       (``make shares``); rows ``settling`` and ``settling_mc`` in
+       ``signoff/pending``.
    * - R30
      - high
      - The burst figure averaged the VDD current alone, while the bench's
@@ -228,17 +246,30 @@ The findings of the architecture review are listed in the following table.
        figure). The pins' 2.76 mA at tt against a hand count of C·V·f of
        1.68 mA, and 11.2 to 13.5 mA over the six corners, from ``signoff sim
        signoff/dca.toml burst --schematic`` on commit 14db7f6
-       (``doc/first_cut.rst`` section 5.2).
+       (``doc/first_cut.rst`` section 5.2). The second cut drives its
+       switches from the pins, which take 0.68 to 0.82 mA of its 5.60 to
+       5.85 mA (``doc/second_cut.rst`` section 5.2).
+   * - R31
+     - high
+     - With ideal drivers the first cut still drew 6.27 mA at tt with the
+       pins' charge, because the switch and clamp gates took about 1.8 fC a
+       unit toggle of the 3 fC that row 6 leaves.
+     - A tail switch of 0.7 µm and a clamp of 0.3 µm driven by the pin, and
+       a dump switch of 0.4 µm behind an inverter of 0.5 µm: 2.37 fC a unit
+       toggle at tt against a hand count of 2.34 fC, and bursts of 5.60 to
+       5.85 mA at the six corners (attempt 4, the second cut).
+     - Row ``active_current``; ``doc/second_cut.rst`` section 5.2.
    * - R32
      - high
      - Over a long burst the clamp node sags by about 0.2 V, because its
        pull-up cannot supply the lift charge, and the code-0 output grows.
      - The burst runs 16 pulses and prints the clamp node's drift and the
-       lowest switched supply. The clamp source is not resized in the first
-       cut.
-     - The burst bench: −137 to −203 mV of drift and a lowest switched
-       supply of 0.87 V at ss_cold, in the same run as R30. The row stays in
-       ``signoff/pending``.
+       lowest switched supply. The clamp source is not resized; the second
+       cut's narrower switches and clamps lift less charge, and attempt 3's
+       complementary edge held the node within 43 mV at 0.5 mA more.
+     - The burst bench: −137 to −203 mV of drift in the first cut, in the
+       same run as R30, and −86 to −135 mV in the second cut
+       (``doc/second_cut.rst`` section 5.4).
    * - R33
      - high
      - The static split of the DNL spread by device group put two thirds of
@@ -249,6 +280,26 @@ The findings of the architecture review are listed in the following table.
        other devices switched off in turn.
      - ``make dnl-split`` on commit 14db7f6 (``doc/first_cut.rst`` section
        5.3).
+   * - R35
+     - medium
+     - A capacitor from the complementary edge must be C_tail · ΔV /
+       (V_edge − ΔV), 0.38 to 0.90 C_tail over the corners, or it leaves a
+       residue.
+     - Tried in attempt 3 at 0.5 C_tail (1 fF a unit from the dump gate): it
+       held the clamp node within 43 mV over 16 pulses, but pulled the tail
+       below its working level at tt and ss_cold, and the unit's drain node
+       recovered over about 100 ps. The second cut has none.
+     - ``make -j6 attempt ATTEMPT=3`` and ``make sim BENCH=step_nodes`` in
+       ``doc/settling_attempts.rst`` section 5.
+   * - R36
+     - medium
+     - In the 16-pulse burst the switched supply dipped about 145 mV below
+       its static level, beyond the header's 30 mV static budget.
+     - The second cut halves the burst current through the header: the
+       switched supply dips 25 mV below its static level at ss_cold and
+       ff_hot_low.
+     - Burst bench (``vddh_min_v``) at the six corners;
+       ``doc/second_cut.rst`` section 5.4.
    * - R38
      - high
      - The static DNL sweep does not track the carrier's amplitude under

@@ -6,7 +6,9 @@ Amplitude stage (DCA): the first cut
 =========
 
 The first cut is topology B of the architecture, the lead candidate B-lead,
-drawn as a hierarchical SPICE schematic of kit devices (``netlist/dca.spice``).
+drawn as a hierarchical SPICE schematic of kit devices (``netlist/dca.spice``
+up to commit 01b3de1, which holds its netlist and its driver bench
+``bench/driver.sp``; the second cut of ``doc/second_cut.rst`` replaced both).
 The resistively loaded NMOS pair is split into eight binary-weighted segments
 that share two 120 Ω rppd loads. Each segment sits on its own tail over the
 current cell of its bit, and the cell's current goes either to the tail or to

@@ -98,50 +98,50 @@ def finish(layout, cell, folder, left, bottom):
 # ----------------------------------------------------------------------------
 # dca_unit
 # ----------------------------------------------------------------------------
-# The nmos PCell (w 10u, ng 2) spans x 0 to 5.06 and y 0 to 5, with source
-# strips at x 0.15 and 4.91, the drain strip at 2.53 and fingers from 0.34
-# to 2.34 and 2.72 to 4.72. The dummy sits 4.76 further right on the same
-# diffusion, so its left source strip is the unit's right one. Rows repeat
-# the cell unmirrored, which puts a dummy on both sides of every unit.
+# The nmos PCell (w 10u, l 2.5u, ng 2) spans x 0 to 6.06 and y 0 to 5, with
+# source strips at x 0.15 and 5.91, the drain strip at 3.03 and fingers from
+# 0.34 to 2.84 and 3.22 to 5.72. The dummy sits 5.76 further right on the
+# same diffusion, so its left source strip is the unit's right one. Rows
+# repeat the cell unmirrored, which puts a dummy on both sides of every unit.
 
 def draw_unit(folder):
     layout, cell = new_cell("dca_unit")
 
     # unit and dummy
-    unit = {"w": "10u", "l": "2u", "ng": "2"}
+    unit = {"w": "10u", "l": "2.5u", "ng": "2"}
     place(cell, "nmos", unit, 0.0, 0.0)
-    place(cell, "nmos", unit, 4.76, 0.0)
+    place(cell, "nmos", unit, 5.76, 0.0)
 
     # abutment box
-    left, right   = 0.15, 9.67
+    left, right   = 0.15, 11.67
     bottom, top   = -0.67, 5.40
     box(cell, "Boundary", left, bottom, right, top)
 
     # gate strap and G rail
-    box(cell, "GatPoly", 0.34, 5.18, 4.72, 5.62)
-    gate_contact(cell, 1.34, top)
-    gate_contact(cell, 3.72, top)
-    box(cell, "Metal1", 0.0, top - 0.15, 9.82, top + 0.15)
-    label(cell, "Metal1", "G", 2.53, top)
+    box(cell, "GatPoly", 0.34, 5.18, 5.72, 5.62)
+    gate_contact(cell, 1.59, top)
+    gate_contact(cell, 4.47, top)
+    box(cell, "Metal1", 0.0, top - 0.15, 11.82, top + 0.15)
+    label(cell, "Metal1", "G", 3.03, top)
 
     # dummy gate strap to VSS
-    box(cell, "GatPoly", 5.10, -0.45, 9.48, -0.15)
-    gate_contact(cell, 7.29, -0.30)
-    box(cell, "Metal1", 7.16, bottom, 7.42, -0.22)
+    box(cell, "GatPoly", 6.10, -0.45, 11.48, -0.15)
+    gate_contact(cell, 8.79, -0.30)
+    box(cell, "Metal1", 8.66, bottom, 8.92, -0.22)
 
     # sources and dummy drain to VSS
-    for x in (0.15, 4.91, 7.29, 9.67):
+    for x in (0.15, 5.91, 8.79, 11.67):
         box(cell, "Metal1", x - 0.08, bottom, x + 0.08, 0.0)
 
     # substrate tie
-    ptap_strip(cell, 0.0, 9.82, left + 0.09, right - 0.09, bottom)
-    label(cell, "Metal1", "VSS", 4.91, bottom)
+    ptap_strip(cell, 0.0, 11.82, left + 0.09, right - 0.09, bottom)
+    label(cell, "Metal1", "VSS", 5.91, bottom)
 
     # drain to Metal2
-    box(cell, "Metal1", 2.425, 0.0, 2.635, 5.0)
-    via1_column(cell, 2.53, 0.05, 4.95)
-    box(cell, "Metal2", 2.425, 0.10, 2.635, 4.90)
-    label(cell, "Metal2", "D", 2.53, 2.5)
+    box(cell, "Metal1", 2.925, 0.0, 3.135, 5.0)
+    via1_column(cell, 3.03, 0.05, 4.95)
+    box(cell, "Metal2", 2.925, 0.10, 3.135, 4.90)
+    label(cell, "Metal2", "D", 3.03, 2.5)
 
     finish(layout, cell, folder, left, bottom)
 
@@ -149,56 +149,60 @@ def draw_unit(folder):
 # ----------------------------------------------------------------------------
 # dca_switch
 # ----------------------------------------------------------------------------
-# Each nmos PCell (w 1u, l 0.13u) spans x 0 to 0.81 and y 0 to 1. The pair
-# shares the middle strip X at x 0.66, with TAIL at 0.15 and DUMP at 1.17.
-# Side neighbours are mirrored left to right, so that they share a TAIL or
-# DUMP strip, and they share every rail.
+# The tail switch's nmos PCell (w 0.7u, l 0.13u) spans x 0 to 0.81 and y 0
+# to 0.7, with TAIL at x 0.15 and X at 0.66. The dump switch's (w 0.4u,
+# l 0.13u) spans x 1.02 to 1.83 and y 0 to 0.4, with X at 1.17 and DUMP at
+# 1.68. The two keep their active areas 0.21 um apart: on one shared X
+# strip the tail switch's taller active area would end 0.04 um from the
+# dump gate (Gat.d 0.07). The X rail runs over both active areas, the TAIL
+# and DUMP rails above them. Side neighbours are mirrored left to right, so
+# that they share a TAIL or DUMP strip, and they share every rail.
 
 def draw_switch(folder):
     layout, cell = new_cell("dca_switch")
 
     # tail and dump switches
-    switch = {"w": "1u", "l": "0.13u", "ng": "1"}
-    place(cell, "nmos", switch, 0.0, 0.0)
-    place(cell, "nmos", switch, 0.51, 0.0)
+    place(cell, "nmos", {"w": "0.7u", "l": "0.13u", "ng": "1"}, 0.0,  0.0)
+    place(cell, "nmos", {"w": "0.4u", "l": "0.13u", "ng": "1"}, 1.02, 0.0)
 
     # abutment box
-    left, right   = 0.15, 1.17
-    bottom, top   = -1.11, 1.56
+    left, right   = 0.15, 1.68
+    bottom, top   = -1.11, 1.22
     box(cell, "Boundary", left, bottom, right, top)
 
-    # X rail over active
-    box(cell, "Metal1", 0.555, 0.355, 0.765, 0.645)
-    via1_column(cell, 0.66, 0.355, 0.645)
-    box(cell, "Metal2", 0.0, 0.35, 1.32, 0.65)
-    label(cell, "Metal2", "X", 0.66, 0.5)
+    # X strips joined under X rail
+    box(cell, "Metal1", 0.555, 0.0, 1.275, 0.40)
+    via1_column(cell, 0.66, 0.055, 0.345)
+    via1_column(cell, 1.17, 0.055, 0.345)
+    box(cell, "Metal2", 0.0, 0.05, 1.83, 0.35)
+    label(cell, "Metal2", "X", 0.915, 0.20)
 
     # TAIL rail
-    box(cell, "Metal1", 0.045, 0.905, 0.255, 1.195)
-    via1_column(cell, 0.15, 0.905, 1.195)
-    box(cell, "Metal2", 0.0, 0.90, 1.32, 1.20)
-    label(cell, "Metal2", "TAIL", 0.66, 1.05)
+    box(cell, "Metal1", 0.045, 0.30, 0.255, 0.855)
+    via1_column(cell, 0.15, 0.565, 0.855)
+    box(cell, "Metal2", 0.0, 0.56, 1.83, 0.86)
+    label(cell, "Metal2", "TAIL", 0.915, 0.71)
 
     # DUMP rail on top edge
-    box(cell, "Metal1", 1.065, 1.0, 1.275, top + 0.15)
-    via1_column(cell, 1.17, top - 0.145, top + 0.145)
-    box(cell, "Metal2", 0.0, top - 0.15, 1.32, top + 0.15)
-    label(cell, "Metal2", "DUMP", 0.66, top)
+    box(cell, "Metal1", 1.575, 0.30, 1.785, top + 0.15)
+    via1_column(cell, 1.68, top - 0.145, top + 0.145)
+    box(cell, "Metal2", 0.0, top - 0.15, 1.83, top + 0.15)
+    label(cell, "Metal2", "DUMP", 0.915, top)
 
     # GT rail
     gate_contact(cell, 0.405, -0.30)
-    box(cell, "Metal1", 0.0, -0.40, 1.32, -0.20)
-    label(cell, "Metal1", "GT", 0.66, -0.30)
+    box(cell, "Metal1", 0.0, -0.40, 1.83, -0.20)
+    label(cell, "Metal1", "GT", 0.915, -0.30)
 
     # GD rail
-    box(cell, "GatPoly", 0.85, -0.68, 0.98, -0.18)
-    gate_contact(cell, 0.915, -0.68)
-    box(cell, "Metal1", 0.0, -0.78, 1.32, -0.58)
-    label(cell, "Metal1", "GD", 0.66, -0.68)
+    box(cell, "GatPoly", 1.36, -0.68, 1.49, -0.18)
+    gate_contact(cell, 1.425, -0.68)
+    box(cell, "Metal1", 0.0, -0.78, 1.83, -0.58)
+    label(cell, "Metal1", "GD", 0.915, -0.68)
 
     # substrate tie
-    ptap_strip(cell, 0.0, 1.32, left + 0.09, right - 0.09, bottom)
-    label(cell, "Metal1", "VSS", 0.66, bottom)
+    ptap_strip(cell, 0.0, 1.83, left + 0.09, right - 0.09, bottom)
+    label(cell, "Metal1", "VSS", 0.915, bottom)
 
     finish(layout, cell, folder, left, bottom)
 

@@ -1,43 +1,24 @@
 * ============================================================================
-* dca.spice    Segmented amplitude stage, first cut of topology B
+* dca.spice    Segmented amplitude stage, second cut of topology B
 * ============================================================================
 
 .include dca_unit.spice
 .include dca_switch.spice
 
 * ----------------------------------------------------------------------------
-* Bit driver, one unit weight
-* ----------------------------------------------------------------------------
-* GT drives the tail switch and GD the dump switch.  Both rise fast and fall
-* slowly, so one switch is always on.  GC drives the off-state clamp: it
-* falls fast and rises slowly, so the clamp still holds the tail while the
-* tail switch closes and absorbs the switch's gate kick.
-
-.subckt dca_driver D GT GD GC PD VDDH VSS
-XMN1  ND D   VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
-XMP1  ND D   VDDH VDDH sg13_lv_pmos w=2.00u l=0.13u ng=1 m=1
-XMN2  GT ND  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XMP2  GT ND  VDDH VDDH sg13_lv_pmos w=2.00u l=0.13u ng=1 m=1
-XMN3  GD D   VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XMP3  GD D   VDDH VDDH sg13_lv_pmos w=1.50u l=0.13u ng=1 m=1
-XMN4  GC ND  VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
-XMP4  GC ND  VDDH VDDH sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1
-
-* switch gates held low in power-down; the clamp's gate needs no pull-down,
-* because the clamp node is unpowered then
-XMPDT GT PD  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMPDD GD PD  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-.ends dca_driver
-
-* ----------------------------------------------------------------------------
 * Bit slice, binary weight
 * ----------------------------------------------------------------------------
+* The pin drives the tail switch and the clamp itself, and one inverter
+* drives the dump switch, so every gate sits one stage or none from the pin.
+* In power-down the inverter's supply is off and its output is held low.
 
 .subckt dca_bit D TAIL DUMP NBIAS VCLAMP PD VDDH VSS weight=1
 XU     X    NBIAS VSS                    dca_unit   m={weight}
-XSW    TAIL DUMP  X     GT GD VSS        dca_switch m={weight}
-XMCL   TAIL GC    VCLAMP VCLAMP          sg13_lv_pmos w=0.70u l=0.13u ng=1 m={weight}
-XDRV   D    GT    GD    GC PD VDDH VSS   dca_driver m={weight}
+XSW    TAIL DUMP  X     D  GD VSS        dca_switch m={weight}
+XMCL   TAIL D     VCLAMP VCLAMP          sg13_lv_pmos w=0.30u l=0.13u ng=1 m={weight}
+XMIN   GD   D     VSS   VSS              sg13_lv_nmos w=0.15u l=0.13u ng=1 m={weight}
+XMIP   GD   D     VDDH  VDDH             sg13_lv_pmos w=0.35u l=0.13u ng=1 m={weight}
+XMPD   GD   PD    VSS   VSS              sg13_lv_nmos w=0.15u l=0.13u ng=1 m={weight}
 .ends dca_bit
 
 * ----------------------------------------------------------------------------
@@ -64,7 +45,7 @@ XMD    VDDH CMI DUMP VSS sg13_lv_nmos w=1.20u l=0.13u ng=2 m=1
 .subckt dca_bias IBIAS INP INN NBIAS PDB VDDH VSS
 XMPRP  IBIAS INP  TR    VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 m=3
 XMPRN  IBIAS INN  TR    VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 m=3
-XMSWR  TR    VDDH XR    VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 m=3
+XMSWR  TR    VDDH XR    VSS  sg13_lv_nmos w=0.7u  l=0.13u ng=1 m=3
 XUREF  XR    NREF VSS        dca_unit m=3
 XMFB   VDDH  IBIAS NREF VSS  sg13_lv_nmos w=2u    l=0.5u  ng=1 m=1
 XUFB   NREF  NREF VSS        dca_unit m=1

@@ -5,5 +5,5 @@
 * drops as a shorted device.
 
 .subckt dca_unit D G VSS
-XM1 D G VSS VSS sg13_lv_nmos w=10u l=2u ng=2 m=1
+XM1 D G VSS VSS sg13_lv_nmos w=10u l=2.5u ng=2 m=1
 .ends dca_unit

@@ -1,0 +1,149 @@
+# ============================================================================
+# attempt_study.tcl    Table of one attempt's figures at every corner
+# ============================================================================
+
+source [file join [file dirname [file normalize [info script]]] measure_lib.tcl]
+
+proc fail {message} {
+    puts stderr "attempt_study: $message"
+    exit 1
+}
+
+proc figures {path} {
+    if {[catch {::measure::read_text $path} text]} {
+        fail $text
+    }
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value]
+                && [::measure::is_number $value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+proc spread {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        fail "fewer than two samples"
+    }
+    set mean [expr {[::tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($sum / ($count - 1))}]]
+}
+
+if {[llength $argv] != 1} {
+    fail "usage: tclsh bench/attempt_study.tcl FOLDER"
+}
+set folder  [lindex $argv 0]
+set corners {tt ss ff ff_hot ss_cold ff_hot_low}
+
+# ----------------------------------------------------------------------------
+# Corner benches
+# ----------------------------------------------------------------------------
+
+set rows {
+    step   t90_ps         "%8.1f"  "t90, ps"
+    step   settle_pct     "%8.1f"  "t90, % of tau_min"
+    step   worst          "%8s"    "slowest step"
+    step   carry_ps       "%8.1f"  "carry t90, ps"
+    burst  idd_ma         "%8.2f"  "burst current, mA"
+    burst  ipins_ma       "%8.2f"  "of it into the pins, mA"
+    burst  drift_mv       "%8.1f"  "clamp drift, mV"
+    burst  vddh_min_v     "%8.3f"  "lowest VDDH, V"
+    swing  vpp_mv         "%8.1f"  "swing, mVpp"
+    ac     bw_ghz         "%8.2f"  "bandwidth, GHz"
+    supply idd_ma         "%8.2f"  "static current, mA"
+    supply ipd_ua         "%8.3f"  "power-down current, uA"
+    leak   carrier_dbc    "%8.1f"  "code-0 carrier, dBc"
+    levels pair_margin_mv "%8.1f"  "pair margin, mV"
+    levels unit_margin_mv "%8.1f"  "unit margin, mV"
+}
+
+puts [format "%-26s%s" figure [join [lmap corner $corners {format %11s $corner}] ""]]
+foreach {bench name pattern label} $rows {
+    set row [format "%-26s" $label]
+    foreach corner $corners {
+        set path [file join $folder corners ${bench}_$corner.txt]
+        set data [figures $path]
+        if {$name eq "worst"} {
+            set slowest ""
+            set time    -1
+            foreach {key value} $data {
+                if {[regexp {^t90_([0-9]+)_([0-9]+)_ps$} $key -> from to]
+                        && [list $from $to] ni {{127 128} {128 127}} && $value > $time} {
+                    set slowest $from-$to
+                    set time    $value
+                }
+            }
+            if {$slowest eq ""} {
+                fail "no step in $path"
+            }
+            set value $slowest
+        } elseif {![dict exists $data $name]} {
+            fail "no $name in $path"
+        } else {
+            set value [dict get $data $name]
+        }
+        append row [format "%11s" [format $pattern $value]]
+    }
+    puts $row
+}
+
+# every step, in the order of the sequence
+set order {}
+foreach {key value} [figures [file join $folder corners step_tt.txt]] {
+    if {[regexp {^t90_([0-9]+)_([0-9]+)_ps$} $key]} {
+        lappend order $key
+    }
+}
+if {![llength $order]} {
+    fail "no step in [file join $folder corners step_tt.txt]"
+}
+foreach key $order {
+    regexp {^t90_([0-9]+)_([0-9]+)_ps$} $key -> from to
+    set row [format "%-26s" "t90 $from-$to, ps"]
+    foreach corner $corners {
+        set data [figures [file join $folder corners step_$corner.txt]]
+        if {![dict exists $data $key]} {
+            fail "no $key at $corner"
+        }
+        append row [format "%11.1f" [dict get $data $key]]
+    }
+    puts $row
+}
+
+# ----------------------------------------------------------------------------
+# Carrier DNL and its split
+# ----------------------------------------------------------------------------
+# Each group row keeps the mismatch of that group alone.
+
+puts ""
+puts [format "%-26s %8s %8s %10s %10s" "carrier DNL, LSB" mean sigma "mean+3s" "s(128)"]
+foreach {prefix label} {all "tt, all devices" ff_hot "ff_hot, all devices"
+                        all_but_units "tt, units alone" all_but_pair "tt, pair alone"
+                        all_but_switches "tt, switches alone"} {
+    set worst {}
+    set carry {}
+    foreach path [glob -nocomplain -directory [file join $folder dnl] ${prefix}_*.txt] {
+        if {![regexp "/${prefix}_\[0-9\]+\\.txt$" $path]} {
+            continue
+        }
+        set data [figures $path]
+        foreach name {dnl_lsb dnl_128} {
+            if {![dict exists $data $name]} {
+                fail "no $name in $path"
+            }
+        }
+        lappend worst [dict get $data dnl_lsb]
+        lappend carry [dict get $data dnl_128]
+    }
+    lassign [spread $worst] mean sigma
+    lassign [spread $carry] - deviation
+    puts [format "%-26s %8.3f %8.3f %10.3f %10.3f" "$label ([llength $worst])" \
+        $mean $sigma [expr {$mean + 3 * $sigma}] $deviation]
+}
