@@ -10,30 +10,17 @@ proc fail {message} {
 }
 
 proc figures {path} {
-    if {[catch {::measure::read_text $path} text]} {
-        fail $text
-    }
-    set result [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value]
-                && [::measure::is_number $value]} {
-            dict set result $name $value
-        }
+    if {[catch {::measure::read_figures $path} result]} {
+        fail $result
     }
     return $result
 }
 
 proc spread {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        fail "fewer than two samples"
+    if {[catch {::measure::spread $values} result]} {
+        fail $result
     }
-    set mean [expr {[::tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [list $mean [expr {sqrt($sum / ($count - 1))}]]
+    return $result
 }
 
 if {[llength $argv] != 1} {

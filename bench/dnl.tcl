@@ -14,48 +14,22 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_SEED PDK_ROOT} {
-    if {![info exists ::env($name)]} {
-        fail "$name is not set"
-    }
+if {[catch {::measure::signoff_run} run]} {
+    fail $run
 }
-set dir     $::env(SIGNOFF_DIR)
-set sampled [expr {$::env(SIGNOFF_SEED) ne ""}]
+set dir     [dict get $run dir]
+set sampled [dict get $run sampled]
 set bench   [expr {$sampled ? "dnl_carrier" : "dnl"}]
-set init    [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-foreach path [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $init] {
-    if {![file isfile $path]} {
-        fail "missing file $path"
-    }
-}
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-# The header brings the corner's models, temperature, seed and supply, so
-# the bench's own model sections and supply give way.
 
 set channel [open [file join $here $bench.sp] r]
 set lines [split [read $channel] \n]
 close $channel
-set deck [list [lindex $lines 0] ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
-foreach line [lrange $lines 1 end] {
-    if {[regexp {^\.lib\s} $line] || [regexp {^\.param\s+vdd\s*=} $line]} {
-        continue
-    }
-    if {[regexp {^\.include\s+(\S+)$} $line -> path]} {
-        set line ".include [file normalize [file join $here $path]]"
-    }
-    lappend deck $line
-}
-
-set channel [open $init r]
-set text [read $channel]
-close $channel
-set channel [open [file join $dir .spiceinit] w]
-puts -nonewline $channel $text
-puts $channel "set num_threads=1"
-close $channel
+set deck [::measure::signoff_deck $here $lines [dict get $run header] [dict get $run netlist]]
+::measure::write_spiceinit [dict get $run init] $dir
 
 # ----------------------------------------------------------------------------
 # Run

@@ -10,14 +10,8 @@ proc fail {message} {
 }
 
 proc figures {path} {
-    if {[catch {::measure::read_text $path} text]} {
-        fail $text
-    }
-    set result [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value]} {
-            dict set result $name $value
-        }
+    if {[catch {::measure::read_figures $path} result]} {
+        fail $result
     }
     if {![dict exists $result dnl_lsb]} {
         fail "no dnl_lsb in $path"
@@ -26,13 +20,10 @@ proc figures {path} {
 }
 
 proc spread {values} {
-    set count [llength $values]
-    set mean [expr {[::tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
+    if {[catch {::measure::spread $values} result]} {
+        fail $result
     }
-    return [list $mean [expr {sqrt($sum / ($count - 1))}]]
+    return $result
 }
 
 if {[llength $argv] != 2 || [lindex $argv 0] ni {compare split}} {

@@ -1040,6 +1040,79 @@ proc ::measure::burst_figures {data window path} {
 }
 
 # ----------------------------------------------------------------------------
+# Signoff commands and study tables
+# ----------------------------------------------------------------------------
+# A bench that signoff runs as a command reads its run from these variables
+# and the kit's .spiceinit, and builds its deck on signoff's header.
+
+proc ::measure::signoff_run {} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_SEED PDK_ROOT} {
+        if {![info exists ::env($name)]} {
+            fail "$name is not set"
+        }
+    }
+    set init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    foreach path [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $init] {
+        if {![file isfile $path]} {
+            fail "missing file $path"
+        }
+    }
+    return [dict create dir $::env(SIGNOFF_DIR) sampled [expr {$::env(SIGNOFF_SEED) ne ""}] \
+        header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) init $init]
+}
+
+# The header brings the corner's models, temperature, seed and supply, so
+# the bench's own model sections and supply give way.
+proc ::measure::signoff_deck {here lines header netlist} {
+    set deck [list [lindex $lines 0] ".include $header" ".include $netlist"]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.lib\s} $line] || [regexp {^\.param\s+vdd\s*=} $line]} {
+            continue
+        }
+        if {[regexp {^\.include\s+(\S+)$} $line -> path]} {
+            set line ".include [file normalize [file join $here $path]]"
+        }
+        lappend deck $line
+    }
+    return $deck
+}
+
+proc ::measure::write_spiceinit {init dir} {
+    set channel [open $init r]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $dir .spiceinit] w]
+    puts -nonewline $channel $text
+    puts $channel "set num_threads=1"
+    close $channel
+}
+
+# Figures of a printed run, NAME = VALUE lines with a numeric value only
+proc ::measure::read_figures {path} {
+    set result [dict create]
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value] && [is_number $value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+# Mean and sample standard deviation
+proc ::measure::spread {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        fail "fewer than two samples"
+    }
+    set mean [expr {[::tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($sum / ($count - 1))}]]
+}
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 

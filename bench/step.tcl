@@ -64,10 +64,8 @@ proc sample_deck {lines codes} {
 }
 
 # ----------------------------------------------------------------------------
-# Deck
+# Run
 # ----------------------------------------------------------------------------
-# The header brings the corner's models, temperature, seed and supply, so
-# the bench's own model sections and supply give way.
 
 proc build_deck {here header netlist sampled} {
     set channel [open [file join $here step.sp] r]
@@ -76,45 +74,21 @@ proc build_deck {here header netlist sampled} {
     if {$sampled} {
         set lines [sample_deck $lines [stimulus_codes [file join $here stimulus step_sample.spice]]]
     }
-    set deck [list [lindex $lines 0] ".include $header" ".include $netlist"]
-    foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.lib\s} $line] || [regexp {^\.param\s+vdd\s*=} $line]} {
-            continue
-        }
-        if {[regexp {^\.include\s+(\S+)$} $line -> path]} {
-            set line ".include [file normalize [file join $here $path]]"
-        }
-        lappend deck $line
-    }
-    return $deck
+    return [::measure::signoff_deck $here $lines $header $netlist]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_SEED PDK_ROOT} {
-        if {![info exists ::env($name)]} {
-            fail "$name is not set"
-        }
+    if {[catch {::measure::signoff_run} run]} {
+        fail $run
     }
-    set dir     $::env(SIGNOFF_DIR)
-    set sampled [expr {$::env(SIGNOFF_SEED) ne ""}]
-    set init    [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    set tau     [file join $here .. envelope tau_min.spice]
-    foreach path [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $init $tau] {
-        if {![file isfile $path]} {
-            fail "missing file $path"
-        }
+    set dir [dict get $run dir]
+    set tau [file join $here .. envelope tau_min.spice]
+    if {![file isfile $tau]} {
+        fail "missing file $tau"
     }
-    set deck [build_deck $here $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $sampled]
+    set deck [build_deck $here [dict get $run header] [dict get $run netlist] [dict get $run sampled]]
+    ::measure::write_spiceinit [dict get $run init] $dir
 
-    set channel [open $init r]
-    set text [read $channel]
-    close $channel
-    set channel [open [file join $dir .spiceinit] w]
-    puts -nonewline $channel $text
-    puts $channel "set num_threads=1"
-    close $channel
-
-    # run
     cd $dir
     set ::env(PDK)                ihp-sg13g2
     set ::env(SPICE_USERINIT_DIR) $dir
@@ -129,7 +103,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     if {[catch {::measure::main [list step -dir $dir -taumin $tau]} figures]} {
         fail "[string map {\n { }} $figures] (see [file join $dir step.log])"
     }
-    dict set figures sampled $sampled
+    dict set figures sampled [dict get $run sampled]
     foreach {name value} $figures {
         puts "$name = [::measure::format_value $value]"
     }

@@ -888,4 +888,28 @@ test wake-1.4 {missing wake.dat fails} -body {
     failure "*missing file*wake.dat*" wake -dir [makeDirectory wake_empty]
 } -result {1 1 1}
 
+# ----------------------------------------------------------------------------
+# Study tables
+# ----------------------------------------------------------------------------
+
+test figures-1.1 {printed figures: numbers kept, garbled values and other lines left out} -body {
+    set path [makeFile "dnl_lsb = 0.25\nidd_ma = 5.7mA\nnote: run 3\nsteps_code = 128\n" figures.txt]
+    ::measure::read_figures $path
+} -result {dnl_lsb 0.25 steps_code 128}
+
+test figures-1.2 {missing figures file fails} -body {
+    ::measure::read_figures [file join [temporaryDirectory] none.txt]
+} -returnCodes error -match glob -result {missing file*none.txt}
+
+# Hand values: mean 0.3, deviations -0.2, 0, +0.2, so the sample variance is
+# 0.08 / 2 and the deviation 0.2.
+test spread-1.1 {mean and sample deviation against a hand value, in both orders} -body {
+    list [lmap x [::measure::spread {0.1 0.3 0.5}] {format %.6f $x}] \
+        [lmap x [::measure::spread {0.5 0.3 0.1}] {format %.6f $x}]
+} -result {{0.300000 0.200000} {0.300000 0.200000}}
+
+test spread-1.2 {a single sample fails} -body {
+    ::measure::spread {0.4}
+} -returnCodes error -result {fewer than two samples}
+
 cleanupTests
