@@ -138,7 +138,7 @@ studies: $(STUDY)/dca_noneut.spice
 COMPARE_CORNERS := tt ff_hot_low
 COMPARE_SAMPLES := 1 2 3
 SPLIT_SAMPLES   := $(shell seq 1 40)
-SPLIT_GROUPS    ?= units pair switches others all_but_units all_but_pair all_but_switches
+SPLIT_GROUPS    := units pair switches others all_but_units all_but_pair all_but_switches
 DNL_STUDY       := $(STUDY)/dnl
 
 # Each group's edits are FILE:MODE=NAMES.  devices= switches the named
@@ -238,8 +238,8 @@ shares: $(STUDY)/ideal_units/dca.spice
 	for corner in tt ss_cold; do \
 	    $(MAKE) -s sim BENCH=step CORNER=$$corner NETLIST=$(NETDIR)/dca.spice TAG=$(PREFIX)shares_$$corner > /dev/null && \
 	    $(MAKE) -s sim BENCH=step CORNER=$$corner NETLIST=$(STUDY)/ideal_units/dca.spice TAG=$(PREFIX)ideal_units_$$corner > /dev/null && \
-	    echo "$$corner, second cut" && tclsh bench/settle_study.tcl build/sim/step/$(PREFIX)shares_$$corner -margin 20 && \
-	    echo "$$corner, no unit drain capacitance" && tclsh bench/settle_study.tcl build/sim/step/$(PREFIX)ideal_units_$$corner -margin 20 \
+	    echo "$$corner" && tclsh bench/settle_study.tcl build/sim/step/$(PREFIX)shares_$$corner -margin 20 && \
+	    echo "$$corner, ideal units" && tclsh bench/settle_study.tcl build/sim/step/$(PREFIX)ideal_units_$$corner -margin 20 \
 	    || exit 1; done
 
 # ----------------------------------------------------------------------------
