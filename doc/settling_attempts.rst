@@ -39,8 +39,9 @@ It prints the delay from the last bit edge (50 % of the D pin) to 10 % of the
 output's change, the rise from 10 % to 90 %, the t90 with the last 20 ps
 before the next edge left out, the t90 of the step bench, and the largest
 error in those 20 ps in half-bands. The shortened t90 and that error are a
-probe, not the row, which counts the whole hold. All runs in this record were made on the tree
-of the commit that adds it, with the benches of commit 01b3de1.
+probe, not the row, which counts the whole hold. All runs in this record
+were made on the netlists of the commit that adds it, with the benches of
+commit 01b3de1.
 
 2. Starting point
 =================
@@ -204,7 +205,9 @@ switches spread more (σ of the MSB carry 0.125 LSB with their mismatch
 alone, against 0.067 before). Row 3 also samples ss, which the attempt runs
 leave out: there the carrier DNL of the same 40 samples is 0.82 LSB
 (``make sim BENCH=dnl_carrier CORNER=ss SEED=N
-NETLIST=netlist/attempts/1/dca.spice`` for N = 1 to 40), over the limit.
+NETLIST=netlist/attempts/1/dca.spice`` for N = 1 to 40, sample 7 again
+with SPARSE at code 128, where KLU found no operating point), over the
+limit.
 
 Every step to code 0 settles within 49 to 75 ps at the six corners, except
 the steps from codes 1, 2 and 4 at ff_hot and ff_hot_low, where the off pairs
@@ -212,11 +215,10 @@ leak. Every step that turns a bit on reads the whole hold, except 43→128,
 whose successor turns no bit off (111 to 133 ps). Their output does
 settle: for the steps from code 0 the settle study at ss_cold gives a delay
 of 57 to 66 ps, a rise of 40 to 56 ps and a t90 of 97 to 122 ps with the
-last 20 ps left out. In those 20 ps the next step's
-falling pins move the tails of the bits they turn off, before the pins reach
+last 20 ps left out. In those 20 ps the next step's falling pins move the tails of the bits they turn off, before the pins reach
 their 50 % point, because the tail switch sits on the pin and conducts until
 the pin falls below the unit's drain plus a threshold (about 0.8 V). The
-error there is 2 to 5 half-bands. No size of the pin-driven switch removes
+error there is 2.3 to 4.0 half-bands at tt and ss_cold. No size of the pin-driven switch removes
 this, because the switch must turn off within the first half of the pin's
 edge.
 
@@ -347,14 +349,18 @@ t90 (ps)           tt     ss     ff  ff_hot  ss_cold  ff_hot_low
 Attempt 2 misses rows 5 and 6, and meets row 3 at tt and ff_hot (0.67 and
 0.69 LSB). One of its split runs (switches alone, sample 25) found no
 operating point at code 64 with KLU and was run again at that code with
-SPARSE, as ``bench/dnl.tcl`` does in the sign-off run. Every step but the one-LSB turn-on steps
-settles within the hold at tt and ff, 143 to 171 ps at worst, and no step
-carries a disturbance from its successor (at most 0.6 half-band in the last
-20 ps at tt). The inverters cost the time: the delay of the steps from code 0
-is 113 to 128 ps at tt and 168 to 193 ps at ss_cold, against 49 to 58 and 57
-to 66 ps in attempt 1, while the rise stays at 38 to 43 ps. The tail switch now
-closes while the dump switch still holds the unit's drain, and the unit's
-current leaves the dump only when the third inverter has switched. The
+SPARSE, as ``bench/dnl.tcl`` does in the sign-off run.
+
+At tt and ff every step but the carries settles within the hold (171 and
+143 ps at worst), and no step carries a disturbance from its successor (at
+most 0.6 half-band in the last 20 ps at tt). At the other corners 0→1 reads
+the whole hold, with 0→127 at ss_cold and the steps between code 0 and
+codes 1, 2 and 4 at ff_hot and ff_hot_low. The inverters cost the time: the
+delay of the steps from code 0 is 113 to 128 ps at tt and 168 to 193 ps at
+ss_cold, against 49 to 58 and 57 to 66 ps in attempt 1, while the rise stays
+at 38 to 43 ps. The tail switch now closes while the dump switch still holds
+the unit's drain, and the unit's current leaves the dump only when the third
+inverter has switched. The
 bursts draw 6.07 to 6.72 mA: the charge a unit toggle above the static
 current is 4.2 fC at tt, against 2.4 fC in attempt 1.
 
@@ -628,8 +634,9 @@ t90 (ps)           tt     ss     ff  ff_hot  ss_cold  ff_hot_low
 Attempt 4 meets rows 3 and 6 and misses row 5. The bursts draw 5.60 to
 5.85 mA (ff_hot), 2.5 % inside the row. The carrier DNL is 0.55 LSB at tt
 and 0.60 LSB at ff_hot, and at ss 0.69 LSB over the same 40 samples
-(``make sim BENCH=dnl_carrier CORNER=ss SEED=N``), 8 % below the
-row. The units keep 35 mV of margin at ss. The steps behave as in attempt 1:
+(``make sim BENCH=dnl_carrier CORNER=ss SEED=N
+NETLIST=netlist/attempts/4/dca.spice``), 8 % below the row. The
+units keep 35 mV of margin at ss. The steps behave as in attempt 1:
 every step to code 0 settles within 53 to 88 ps except the small ones at
 ff_hot and ff_hot_low, every step that turns a bit on but 43→128 reads the
 whole hold, and the pins that fall put 2.3 to 4.4 half-bands into the last
@@ -647,8 +654,8 @@ the low codes never reach the pair: at the end of their hold the one-LSB
 steps are still 1,750 (tt) and 357 (ss_cold) half-bands from their final
 values. Of the steps that turn bits on, only 0→255 (136 and 125 ps with the
 last 20 ps left out) and, at ss_cold, 128→213 (94 ps) settle before the
-next edge. Without the clamps, the
-bound of architecture section 4.4 applies: the common tail holds 255 × 2.0 fF
+next edge. Without the clamps, the bound of architecture section 4.4
+applies: the common tail holds 255 × 2.0 fF
 of pair, switch and clamp, about 0.52 pF, and at code 1 a single unit of
 18 µA must move it by the 0.41 V between the off level and the working level,
 which takes 0.52 pF × 0.41 V / 18 µA = 12 ns against 84 ps.
@@ -707,8 +714,8 @@ settling would need a tail switch on the pin that conducts until the pin
 passes its midpoint, which takes a threshold of about 0.25 V against the lv
 device's 0.43 V, or a buffer that closes the switch within 9 ps at ss_cold
 for the charge above, or a unit drain of far less capacitance, or a larger
-unit current, which row 6 does not allow. The second cut leaves 0.37 fC a unit toggle at
-ff_hot.
+unit current, which row 6 does not allow. The second cut leaves 0.37 fC a
+unit toggle at ff_hot.
 
 9. Choice
 =========
