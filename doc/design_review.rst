@@ -287,8 +287,8 @@ The findings of the architecture review are listed in the following table.
        residue.
      - Tried in attempt 3 at 0.5 C_tail (1 fF a unit from the dump gate): it
        held the clamp node within 43 mV over 16 pulses, but pulled the tail
-       below its working level at tt and ss_cold, and the unit's drain node
-       recovered over about 100 ps. The second cut has none.
+       of the 0→255 step 35 mV below its working level at tt, and the unit's
+       drain node recovered over more than 100 ps. The second cut has none.
      - ``make -j6 attempt ATTEMPT=3`` and ``make sim BENCH=step_nodes`` in
        ``doc/settling_attempts.rst`` section 5.
    * - R36

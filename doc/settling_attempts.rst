@@ -360,7 +360,10 @@ delay of the steps from code 0 is 113 to 128 ps at tt and 168 to 193 ps at
 ss_cold, against 49 to 58 and 57 to 66 ps in attempt 1, while the rise stays
 at 38 to 43 ps. The tail switch now closes while the dump switch still holds
 the unit's drain, and the unit's current leaves the dump only when the third
-inverter has switched. The
+inverter has switched: at tt the dump gate of bit 7 falls through half the
+supply about 75 ps after the pin, the kicked tail starts to fall after it,
+and the output moves at about 110 ps (``make sim BENCH=step_nodes
+NETLIST=netlist/attempts/2/dca.spice``, step 0→255). The
 bursts draw 6.07 to 6.72 mA: the charge a unit toggle above the static
 current is 4.2 fC at tt, against 2.4 fC in attempt 1.
 
