@@ -471,6 +471,32 @@ proc ::measure::lsb_of {volts what} {
     return $lsb
 }
 
+# Half-width of a step's settling band: 0.5 LSB for the major carries,
+# 10 % of the change for every other step.
+proc ::measure::step_band {from to dc lsb} {
+    variable carries
+    foreach code [list $from $to] {
+        if {[lindex $dc $code] eq ""} {
+            fail "no final value at code $code"
+        }
+    }
+    if {[list $from $to] in $carries} {
+        return [expr {0.5 * $lsb}]
+    }
+    return [expr {0.1 * abs([lindex $dc $to] - [lindex $dc $from])}]
+}
+
+# Waveform, final values and steps of a step run
+proc ::measure::read_step_run {dir} {
+    variable bit_names
+    set data  [read_transient [file join $dir step.dat] [list vod vdd {*}$bit_names]]
+    set dc    [read_finals [file join $dir step_dc.dat]]
+    set time  [dict get $data time]
+    set bits  [lmap name $bit_names {dict get $data $name}]
+    set steps [find_steps $time [dict get $data vdd] $bits]
+    return [dict create time $time vod [dict get $data vod] dc $dc steps $steps]
+}
+
 proc ::measure::step_figures {time vod steps dc {tau ""}} {
     variable carries
     set lsb [lsb_of $dc "the final values"]
@@ -489,16 +515,7 @@ proc ::measure::step_figures {time vod steps dc {tau ""}} {
         set to      [dict get $step to]
         set initial [lindex $dc $from]
         set final   [lindex $dc $to]
-        foreach code [list $from $to] {
-            if {[lindex $dc $code] eq ""} {
-                fail "no final value at code $code"
-            }
-        }
-        if {[list $from $to] in $carries} {
-            set half [expr {0.5 * $lsb}]
-        } else {
-            set half [expr {0.1 * abs($final - $initial)}]
-        }
+        set half    [step_band $from $to $dc $lsb]
         if {!($half > 0)} {
             fail "no dc change from code $from to code $to"
         }
@@ -1174,13 +1191,10 @@ proc ::measure::main {arguments} {
     # figures
     switch -- $kind {
         step {
-            set data  [read_transient [file join $dir step.dat] [list vod vdd {*}$bit_names]]
-            set dc    [read_finals [file join $dir step_dc.dat]]
-            set tau   [read_tau [dict get $options -taumin]]
-            set time  [dict get $data time]
-            set bits  [lmap name $bit_names {dict get $data $name}]
-            set steps [find_steps $time [dict get $data vdd] $bits]
-            return [step_figures $time [dict get $data vod] $steps $dc $tau]
+            set run [read_step_run $dir]
+            set tau [read_tau [dict get $options -taumin]]
+            return [step_figures [dict get $run time] [dict get $run vod] [dict get $run steps] \
+                [dict get $run dc] $tau]
         }
         dnl {
             return [dnl_figures [read_sweep [file join $dir dnl.dat]]]

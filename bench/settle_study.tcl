@@ -29,13 +29,11 @@ proc crossing {points initial final share} {
 }
 
 proc study {folder margin} {
-    variable ::measure::carries
-    set bits  {d0 d1 d2 d3 d4 d5 d6 d7}
-    set data  [::measure::read_transient [file join $folder step.dat] [list vod vdd {*}$bits]]
-    set dc    [::measure::read_finals [file join $folder step_dc.dat]]
-    set time  [dict get $data time]
-    set vod   [dict get $data vod]
-    set steps [::measure::find_steps $time [dict get $data vdd] [lmap bit $bits {dict get $data $bit}]]
+    set run   [::measure::read_step_run $folder]
+    set time  [dict get $run time]
+    set vod   [dict get $run vod]
+    set dc    [dict get $run dc]
+    set steps [dict get $run steps]
     set lsb   [::measure::lsb_of $dc "the final values"]
     if {![llength $steps]} {
         fail "no code step in [file join $folder step.dat]"
@@ -47,18 +45,9 @@ proc study {folder margin} {
         set to      [dict get $step to]
         set edge    [dict get $step edge]
         set hold    [dict get $step hold]
-        foreach code [list $from $to] {
-            if {[lindex $dc $code] eq ""} {
-                fail "no final value at code $code"
-            }
-        }
+        set half    [::measure::step_band $from $to $dc $lsb]
         set initial [lindex $dc $from]
         set final   [lindex $dc $to]
-        if {[list $from $to] in $carries} {
-            set half [expr {0.5 * $lsb}]
-        } else {
-            set half [expr {0.1 * abs($final - $initial)}]
-        }
         set cut [expr {$hold - $margin}]
         if {!($cut > $edge)} {
             fail "margin of [format %.1f [expr {$margin * 1e12}]] ps leaves no window after the step $from-$to"
