@@ -398,8 +398,10 @@ current, and the dump gate's delay from ``make sim BENCH=step_nodes``.
      - ss_cold, predicted (ps)
      - ss_cold, simulated (ps)
    * - Gate, dump switch
-     - C_GD · VDD / 2 / I_N of the inverter (1.2 fF; 56 and 32 µA), plus
-       half the pin's 20 ps edge
+     - C_GD · VDD / 2 / I_N of the inverter (1.2 fF; 56 and 32 µA, scaled
+       from an operating point of one 0.2/0.13 µm NMOS at VGS = VDD and
+       VDS = VDD / 2 in a deck that was not kept), plus half the pin's 20 ps
+       edge
      - 23
      - 20
      - 31
@@ -586,8 +588,8 @@ run (section 4), worst at ss.
 5.4 Clamp node and switched supply
 ----------------------------------
 
-Over the 16 pulses the clamp node falls by 86 to 135 mV, against 137 to
-203 mV in the first cut, because the narrower clamps and switches lift less
+In the burst runs of section 5.2, over the 16 pulses the clamp node falls
+by 86 to 135 mV, against 137 to 203 mV in the first cut, because the narrower clamps and switches lift less
 charge (R32). The switched supply dips to 1.010 V at ss_cold and 1.025 V at
 ff_hot_low, 25 mV below its static level, against 0.87 and 0.91 V in the
 first cut (R36), because the burst draws half the current through the

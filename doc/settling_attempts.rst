@@ -694,8 +694,8 @@ source.
        code 0), and the lift cut from 0.47 V to the
        0.32 V at which 254 off units still carry under 0.1 LSB at ss_cold
        (a 0.6/0.13 µm device with its gate at 1.08 V carries 7.1 nA with its
-       source at 0.61 V, against a working tail of 0.29 V); no kick from the
-       gates
+       source at 0.61 V in a dc sweep at ss and −40 °C, a deck that was not
+       kept, against a working tail of 0.29 V); no kick from the gates
    * - Gate
      - 0 ps, or one inverter and its charge
      - on the pin it costs nothing but disturbs every window's end
