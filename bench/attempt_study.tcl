@@ -23,10 +23,81 @@ proc spread {values} {
     return $result
 }
 
-if {[llength $argv] != 1} {
-    fail "usage: tclsh bench/attempt_study.tcl FOLDER"
+proc figure {path name} {
+    set data [figures $path]
+    if {![dict exists $data $name]} {
+        fail "no $name in $path"
+    }
+    return [dict get $data $name]
 }
+
+# Codes of one pulse, the last run of the header that bench/stimulus.tcl
+# writes, such as "from the codes 0, then 16 times 43, 128, 0."
+proc pulse_codes {path} {
+    if {[catch {::measure::read_text $path} text]} {
+        fail $text
+    }
+    if {![regexp -line {from the codes (.*)\.$} $text -> sequence]} {
+        fail "no burst codes in $path"
+    }
+    set runs [split [string map {", then " \n} $sequence] \n]
+    if {![regexp {^[0-9]+ times (.*)$} [lindex $runs end] -> pulse]} {
+        fail "no repeated pulse in the burst codes of $path"
+    }
+    set codes {}
+    foreach text [split $pulse ,] {
+        set text [string trim $text]
+        if {![regexp {^[0-9]{1,3}$} $text] || [scan $text %d] > 255} {
+            fail "burst code \"$text\" is not a code from 0 to 255 in $path"
+        }
+        lappend codes [scan $text %d]
+    }
+    return $codes
+}
+
+# Each pulse starts from the last code of the one before.
+proc unit_toggles {codes} {
+    set count    0
+    set previous [lindex $codes end]
+    foreach code $codes {
+        incr count [expr {$previous ^ $code}]
+        set previous $code
+    }
+    return $count
+}
+
+# Toggles a second, one code a sample of tau_min
+proc toggle_rate {burst taumin} {
+    if {$taumin eq ""} {
+        fail "no tau_min file given"
+    }
+    if {[catch {::measure::read_tau $taumin} tau]} {
+        fail $tau
+    }
+    set codes [pulse_codes $burst]
+    set rate  [expr {[unit_toggles $codes] / ([llength $codes] * $tau * 1e-12)}]
+    if {!($rate > 0)} {
+        fail "no unit toggles in the burst pulse of $burst"
+    }
+    return $rate
+}
+
+set usage "usage: tclsh bench/attempt_study.tcl FOLDER ?-taumin PATH? ?-burst PATH?"
+if {[llength $argv] % 2 != 1} {
+    fail $usage
+}
+set root    [file normalize [file join [file dirname [info script]] ..]]
 set folder  [lindex $argv 0]
+set options [dict create \
+    -taumin [file join $root envelope tau_min.spice] \
+    -burst  [file join $root bench stimulus burst.spice]]
+foreach {option value} [lrange $argv 1 end] {
+    if {$option ni {-taumin -burst}} {
+        fail $usage
+    }
+    dict set options $option $value
+}
+set rate    [toggle_rate [dict get $options -burst] [dict get $options -taumin]]
 set corners {tt ss ff ff_hot ss_cold ff_hot_low}
 
 # ----------------------------------------------------------------------------
@@ -40,6 +111,7 @@ set rows {
     step   carry_ps       "%8.1f"  "carry t90, ps"
     burst  idd_ma         "%8.2f"  "burst current, mA"
     burst  ipins_ma       "%8.2f"  "of it into the pins, mA"
+    burst  charge         "%8.2f"  "charge a unit toggle, fC"
     burst  drift_mv       "%8.1f"  "clamp drift, mV"
     burst  vddh_min_v     "%8.3f"  "lowest VDDH, V"
     swing  vpp_mv         "%8.1f"  "swing, mVpp"
@@ -47,6 +119,7 @@ set rows {
     supply idd_ma         "%8.2f"  "static current, mA"
     supply ipd_ua         "%8.3f"  "power-down current, uA"
     leak   carrier_dbc    "%8.1f"  "code-0 carrier, dBc"
+    levels off_pair_ua    "%8.2f"  "off pairs at code 0, uA"
     levels pair_margin_mv "%8.1f"  "pair margin, mV"
     levels unit_margin_mv "%8.1f"  "unit margin, mV"
 }
@@ -71,12 +144,15 @@ foreach {bench name pattern label} $rows {
                 fail "no step in $path"
             }
             set value $slowest
-        } elseif {![dict exists $data $name]} {
-            fail "no $name in $path"
+        } elseif {$name eq "charge"} {
+            set static [figure [file join $folder corners supply_$corner.txt] idd_ma]
+            set value  [expr {1e15 * ([figure $path idd_ma] - $static) * 1e-3 / $rate}]
         } else {
-            set value [dict get $data $name]
+            set value [figure $path $name]
         }
-        append row [format "%11s" [format $pattern $value]]
+
+        # A value wider than its column still keeps a space before it.
+        append row [format " %10s" [format $pattern $value]]
     }
     puts $row
 }

@@ -32,6 +32,15 @@ let clamp_vddh_mv = 1000 * (v(xdut.vddh) - v(xdut.vclamp))
 echo "clamp_below_vdd_mv = $&clamp_mv"
 echo "clamp_below_vddh_mv = $&clamp_vddh_mv"
 
+* current of the off pairs
+let off_pair = 0
+foreach segment 0 1 2 3 4 5 6 7
+  let off_pair = off_pair + @n.xdut.xseg{$segment}.xmp.nsg13_lv_nmos[ids]
+  let off_pair = off_pair + @n.xdut.xseg{$segment}.xmn.nsg13_lv_nmos[ids]
+end
+let off_pair_ua = 1e6 * off_pair
+echo "off_pair_ua = $&off_pair_ua"
+
 * full code with the input fully steered: the on device's drain is lowest
 alter vcode dc = 255
 op

@@ -148,6 +148,22 @@ proc ::measure::read_transient {path names} {
     return $data
 }
 
+# Column names of a table, from its header line alone, as read_table reads
+# them: lower case, with a node voltage written as v(name).
+proc ::measure::read_names {path} {
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {\S} $line]} {
+            return [string tolower [regexp -all -inline {\S+} $line]]
+        }
+    }
+    fail "empty file $path"
+}
+
+# Whether the names hold a column that ::measure::column finds by this name
+proc ::measure::has_column {names name} {
+    return [expr {$name in $names || "v($name)" in $names}]
+}
+
 proc ::measure::read_sweep {path} {
     set table [read_table $path]
     set codes [column $table v-sweep]

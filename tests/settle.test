@@ -43,8 +43,9 @@ proc write_lines {path lines} {
 # Each event is {time code} in ps: the bits that change cross 50 % of VDD
 # at that time on a 4 ps linear edge. vod is a flat list of time in ps and
 # level in mV, and the final value of code k is k mV, so the LSB is 1 mV.
-# The grid is 1 ps from 0 to stop.
-proc write_run {name events vod stop {codes ""}} {
+# The grid is 1 ps from 0 to stop. Extra columns follow d7, each a name and
+# a flat list of time in ps and level in mV.
+proc write_run {name events vod stop {codes ""} {extra {}}} {
     set folder [file join $::scratch $name]
     file delete -force $folder
     file mkdir $folder
@@ -66,12 +67,15 @@ proc write_run {name events vod stop {codes ""}} {
     }
 
     # transient
-    set lines [list "time vod vdd d0 d1 d2 d3 d4 d5 d6 d7"]
+    set lines [list [join [list time vod vdd d0 d1 d2 d3 d4 d5 d6 d7 {*}[dict keys $extra]]]]
     for {set t 0} {$t <= $stop} {incr t} {
         set row [list [format %.6e [expr {$t * 1e-12}]] \
             [format %.9g [expr {1e-3 * [piecewise $vod $t]}]] 1.2]
         foreach points $bits {
             lappend row [format %.6g [expr {1.2 * [piecewise $points $t]}]]
+        }
+        foreach points [dict values $extra] {
+            lappend row [format %.9g [expr {1e-3 * [piecewise $points $t]}]]
         }
         lappend lines [join $row " "]
     }
@@ -125,6 +129,116 @@ proc shares {fields delay rise} {
 }
 
 set usage {1 {settle_study: usage: tclsh bench/settle_study.tcl FOLDER ?-margin PS?}}
+
+# A run with bit 7's gates gt7 and gd7 and its units' drain drain7. Each
+# step is {time code figures} in ps, and the figures of a step default to
+# {lead 0 slow 0 drift 0 drain 0 over 0}.
+#
+# The output leaves its level 15 ps after the edge and reaches the final
+# value plus over mV in the step's direction 40 ps later, then returns to
+# the final value in another 40 ps; a negative over stops short and stays.
+#
+# In a step of d7 the gate that turns off (gd7 when d7 rises, gt7 when it
+# falls) falls from 1200 to 0 mV in 10 ps from lead ps after d7's 50 %
+# point, and the other rises from 0 to 1200 mV in 20 ps from slow ps after
+# that. They cross (20 + slow) / 3 ps after the first gate starts, where gt7
+# is at 400 - 40 slow mV, and the first gate has left its level by 120 mV,
+# 10 % of VDD, 1 ps after it starts. A drift moves the second gate from 0
+# to drift mV between 20 and 9 ps before d7's 50 % point.
+#
+# drain7 sits at 300 mV while d7 is low and at 280 mV while it is high. In
+# a step of d7 it goes from 10 ps after the edge to drain mV outside that
+# range at 30 ps, below it when d7 rises and above it when it falls, or
+# inside it when drain is negative, and to its new level at 80 ps.
+proc driver_run {name steps stop {columns {gt7 gd7 drain7}}} {
+    set code   0
+    set level  0
+    set vod    {0 0}
+    set gates  [dict create gt7 {0 0} gd7 {0 1200}]
+    set drain  {0 300}
+    set held   300
+    set events {}
+    foreach step $steps {
+        lassign $step at to figures
+        set figures [dict merge {lead 0 slow 0 drift 0 drain 0 over 0} $figures]
+        lappend events [list $at $to]
+
+        # output
+        set sense [expr {$to > $code ? 1 : -1}]
+        set peak  [expr {$to + $sense * [dict get $figures over]}]
+        lappend vod [expr {$at + 15}] $level [expr {$at + 55}] $peak
+        set level $peak
+        if {[dict get $figures over] >= 0} {
+            lappend vod [expr {$at + 95}] $to
+            set level $to
+        }
+
+        # bit 7
+        if {($code ^ $to) & 128} {
+            set rising [expr {($to & 128) != 0}]
+            set first  [expr {$rising ? "gd7" : "gt7"}]
+            set second [expr {$rising ? "gt7" : "gd7"}]
+            set start  [expr {$at + [dict get $figures lead]}]
+            set begin  [expr {$start + [dict get $figures slow]}]
+            set drift  [dict get $figures drift]
+            dict lappend gates $first $start 1200 [expr {$start + 10}] 0
+            if {$drift != 0} {
+                dict lappend gates $second [expr {$at - 20}] 0 [expr {$at - 9}] $drift
+            }
+            dict lappend gates $second $begin $drift [expr {$begin + 20}] 1200
+
+            set next    [expr {$rising ? 280 : 300}]
+            set outside [dict get $figures drain]
+            set extreme [expr {$rising ? min($held, $next) - $outside : max($held, $next) + $outside}]
+            lappend drain [expr {$at + 10}] $held [expr {$at + 30}] $extreme [expr {$at + 80}] $next
+            set held $next
+        }
+        set code $to
+    }
+
+    set extra [dict create]
+    foreach column $columns {
+        dict set extra $column [expr {$column eq "drain7" ? $drain : [dict get $gates $column]}]
+    }
+    write_run $name $events $vod $stop "" $extra
+}
+
+# Rows of the bit-7 table by step, and its summary lines
+proc driver_table {output} {
+    set rows [dict create]
+    set inside 0
+    foreach line [split $output \n] {
+        if {[string match "step *gate, ps*" $line]} {
+            set inside 1
+        } elseif {$line eq ""} {
+            set inside 0
+        } elseif {$inside} {
+            dict set rows [lindex $line 0] [lrange $line 1 end]
+        }
+    }
+    return $rows
+}
+
+proc driver_summary {output} {
+    lmap line [split $output \n] {
+        expr {[regexp {^(least|greatest) } $line] ? $line : [continue]}
+    }
+}
+
+# Fields of a bit-7 row against hand values: ok within the tolerance, the
+# printed field otherwise. A hand value of "-" skips the field.
+proc near {fields hands tolerances} {
+    lmap field $fields hand $hands tolerance $tolerances {
+        if {$hand eq "-"} {
+            continue
+        }
+        expr {[string is double -strict $field] && abs($field - $hand) <= $tolerance ? "ok" : $field}
+    }
+}
+
+# gate, cross, ramp, rise, lead, drain, over
+set tolerances {0.1 0.001 0.1 0.1 0.1 0.1 0.01}
+
 
 # ----------------------------------------------------------------------------
 # Runs
@@ -279,6 +393,203 @@ test settle-6.4 {garbled line in step.dat fails} -body {
     write_lines $path $lines
     study $folder
 } -match glob -result {1 {settle_study: non-numeric value 0V at line 52 of */garbled/step.dat}}
+
+# ----------------------------------------------------------------------------
+# Bit 7's driver
+# ----------------------------------------------------------------------------
+
+# d7 rises at 100 ps and falls at 500 ps; the step 0-43 at 900 ps leaves
+# d7 alone. The band of both steps of d7 is 12.8 mV.
+#
+# 0-128: gd7 falls from 102 ps and gt7 rises from 104 ps; they cross
+# 22 / 3 ps after 102 ps, at 109.333 ps, with gt7 at 320 mV, and gd7 has
+# left 1200 mV by 120 mV at 103 ps. The output ramps from 0 at 115 ps to
+# 134.4 mV at 155 ps, 3.36 mV/ps: 10 % (12.8 mV) at 118.810 ps, 90 %
+# (115.2 mV) at 149.286 ps, 6.4 mV or 0.50 band beyond 128 mV. drain7 dips
+# to 275 mV, 5 mV below the 280 to 300 mV between 100 and 500 ps.
+#
+# 128-0: gt7 falls from 493 ps and gd7 rises from 498 ps; they cross
+# 25 / 3 ps after 493 ps, at 501.333 ps, with gt7 at 200 mV, and gt7 has
+# left 1200 mV by 120 mV at 494 ps. The output ramps from 128 mV at 515 ps
+# to -1.92 mV at 555 ps, 3.248 mV/ps: 10 % (115.2 mV) at 518.941 ps, 90 %
+# (12.8 mV) at 550.468 ps, 1.92 mV or 0.15 band beyond 0. drain7 rises to
+# 312 mV, 12 mV above the 280 to 300 mV between 500 and 900 ps.
+set driver [driver_run driver {
+    {100 128 {lead 2 slow 2 drain 5 over 6.4}}
+    {500 0 {lead -7 slow 5 drain 12 over 1.92}}
+    {900 43 {}}
+} 1300]
+set driver_output [study $driver]
+
+test settle-7.1 {bit-7 steps: gate, crossing, ramp, rise, lead, drain and overshoot against the hand values} -body {
+    set rows [driver_table $driver_output]
+    list [near [dict get $rows 0-128] {9.333 0.320 9.476 30.476 3.0 5.0 0.50} $tolerances] \
+         [near [dict get $rows 128-0] {1.333 0.200 17.608 31.527 -6.0 12.0 0.15} $tolerances]
+} -result {{ok ok ok ok ok ok ok} {ok ok ok ok ok ok ok}}
+
+test settle-7.2 {bit-7 table: one row for each step of d7 in sequence order} -body {
+    dict keys [driver_table $driver_output]
+} -result {0-128 128-0}
+
+test settle-7.3 {bit-7 summary: least crossings by direction, greatest drain and overshoot, least lead} -body {
+    driver_summary $driver_output
+} -result {{least crossing, d7 rising       0.320 V  (0-128)}\
+ {least crossing, d7 falling      0.200 V  (128-0)}\
+ {greatest drain excursion        12.0 mV  (128-0)}\
+ {greatest overshoot           0.50 bands  (0-128)}\
+ {least lead                      -6.0 ps  (128-0)}}
+
+# The first table is the one that the same run without the gate columns
+# prints, and the rise of the bit-7 table repeats its rise.
+test settle-7.4 {bit-7 run: the first table is unchanged} -body {
+    set bare   [study [driver_run driver_bare {
+        {100 128 {lead 2 slow 2 drain 5 over 6.4}}
+        {500 0 {lead -7 slow 5 drain 12 over 1.92}}
+        {900 43 {}}
+    } 1300 {}]]
+    set lines [split $driver_output \n]
+    list [expr {[join [lrange $lines 0 [llength [split $bare \n]]-1] \n] eq $bare}] \
+         [lindex $lines [llength [split $bare \n]]] \
+         [lindex [row $bare 0-128] 1] [lindex [dict get [driver_table $driver_output] 0-128] 3]
+} -result {1 {} 30.5 30.5}
+
+# ----------------------------------------------------------------------------
+# Bit 7's thresholds
+# ----------------------------------------------------------------------------
+
+# drain7 dips 0.4 mV below 280 mV in 0-128 and rises to 0.4 mV short of
+# 300 mV in 128-0.
+test settle-8.1 {drain just outside its range reads the distance, just inside reads 0} -body {
+    set rows [driver_table [study [driver_run drain_edges {
+        {100 128 {drain 0.4}} {500 0 {drain -0.4}}
+    } 900]]]
+    list [lindex [dict get $rows 0-128] 5] [lindex [dict get $rows 128-0] 5]
+} -result {0.4 0.0}
+
+# 0.3 mV beyond 128 mV is 0.023 band; 128-0 stops 0.3 mV short of 0.
+test settle-8.2 {output just beyond the final value reads the overshoot, short of it reads 0} -body {
+    set rows [driver_table [study [driver_run over_edges {
+        {100 128 {over 0.3}} {500 0 {over -0.3}}
+    } 900]]]
+    list [near [dict get $rows 0-128] {- - - - - - 0.0234} $tolerances] [lindex [dict get $rows 128-0] 6]
+} -result {ok 0.00}
+
+# In 0-128 gt7 drifts by 122 mV from 80 to 91 ps and passes 120 mV at
+# 80 + 11 * 120 / 122 = 90.820 ps. In 128-0 gd7 drifts by 118 mV from 480 to
+# 491 ps, and gt7 leaves its level by 120 mV at 501 ps.
+test settle-8.3 {gate leaving by just over 10 % before the midpoint leads, just under is not counted} -body {
+    set rows [driver_table [study [driver_run lead_edges {
+        {100 128 {slow 4 drift 122}} {500 0 {slow 4 drift 118}}
+    } 900]]]
+    list [near [dict get $rows 0-128] {- - - - -9.180 - -} $tolerances] \
+         [near [dict get $rows 128-0] {- - - - 1.0 - -} $tolerances]
+} -result {ok ok}
+
+# The gates cross 49 ps before d7's 50 % point at 500 ps in the first run
+# and 55 ps before it in the second.
+test settle-8.4 {gates crossing just inside the span are timed, just outside it fail} -body {
+    set gates {}
+    foreach {name cross} {span_in 451 span_out 445} {
+        set folder [write_run $name {{100 128} {500 0}} {0 0  115 0  155 128} 900 "" [list \
+            gt7    [list 0 0  104 0  124 1200  [expr {$cross - 5}] 1200  [expr {$cross + 5}] 0] \
+            gd7    [list 0 1200  100 1200  110 0  [expr {$cross - 5}] 0  [expr {$cross + 5}] 1200] \
+            drain7 {0 300}]]
+        set output [study $folder]
+        lappend gates [expr {[string match {1 *} $output] ? $output : [lindex [dict get [driver_table $output] 128-0] 0]}]
+    }
+    set gates
+} -result {-49.0 {1 {settle_study: gt7 and gd7 never cross in the step 128-0}}}
+
+# ----------------------------------------------------------------------------
+# Bit 7's summary in both orders
+# ----------------------------------------------------------------------------
+
+# Crossings of 280 mV (slow 3) and 360 mV (slow 1), drain excursions of 1
+# to 4 mV, overshoots of 0.1 to 0.4 band (12.8 mV bands for 128, 25.5 mV
+# for 255) and leads of -7 to -1 ps, in one order and then the other.
+test settle-9.1 {summary picks the first step of a pair} -body {
+    driver_summary [study [driver_run order_first {
+        {100 128 {slow 3 drain 4 over 5.12 lead -8}}
+        {500 0 {slow 1 drain 2 over 3.84 lead -2}}
+        {900 255 {slow 1 drain 3 over 5.1 lead -4}}
+        {1300 0 {slow 3 drain 1 over 2.55 lead -6}}
+    } 1700]]
+} -result {{least crossing, d7 rising       0.280 V  (0-128)}\
+ {least crossing, d7 falling      0.280 V  (255-0)}\
+ {greatest drain excursion         4.0 mV  (0-128)}\
+ {greatest overshoot           0.40 bands  (0-128)}\
+ {least lead                      -7.0 ps  (0-128)}}
+
+test settle-9.2 {summary picks the second step of a pair} -body {
+    driver_summary [study [driver_run order_second {
+        {100 128 {slow 1 drain 1 over 1.28 lead -2}}
+        {500 0 {slow 3 drain 2 over 2.56 lead -4}}
+        {900 255 {slow 3 drain 3 over 7.65 lead -6}}
+        {1300 0 {slow 1 drain 4 over 10.2 lead -8}}
+    } 1700]]
+} -result {{least crossing, d7 rising       0.280 V  (0-255)}\
+ {least crossing, d7 falling      0.280 V  (128-0)}\
+ {greatest drain excursion         4.0 mV  (255-0)}\
+ {greatest overshoot           0.40 bands  (255-0)}\
+ {least lead                      -7.0 ps  (255-0)}}
+
+# ----------------------------------------------------------------------------
+# Bit 7's columns
+# ----------------------------------------------------------------------------
+
+set bit7_steps {{100 128 {}} {500 0 {}}}
+
+test settle-10.1 {gate columns without all three driver columns fail} -body {
+    lmap columns {{gt7 gd7} {gt7 drain7} {gd7 drain7} gt7} {
+        study [driver_run partial $bit7_steps 900 $columns]
+    }
+} -match glob -result {{1 {settle_study: */partial/step.dat holds gt7 and gd7 but not drain7; the bit-7 table needs gt7, gd7 and drain7}}\
+ {1 {settle_study: */partial/step.dat holds gt7 and drain7 but not gd7; the bit-7 table needs gt7, gd7 and drain7}}\
+ {1 {settle_study: */partial/step.dat holds gd7 and drain7 but not gt7; the bit-7 table needs gt7, gd7 and drain7}}\
+ {1 {settle_study: */partial/step.dat holds gt7 but not gd7 or drain7; the bit-7 table needs gt7, gd7 and drain7}}}
+
+# Line 52 holds the sample at 50 ps; gt7 is its twelfth field.
+test settle-10.2 {garbled value in the gt7 column fails} -body {
+    set folder [driver_run garbled_gate $bit7_steps 900]
+    set path   [file join $folder step.dat]
+    set channel [open $path r]
+    set lines   [split [string trimright [read $channel] \n] \n]
+    close $channel
+    lset lines 51 [lreplace [lindex $lines 51] 11 11 1.2.0]
+    write_lines $path $lines
+    study $folder
+} -match glob -result {1 {settle_study: non-numeric value 1.2.0 at line 52 of */garbled_gate/step.dat}}
+
+# gt7 stays high and gd7 low after d7 rises, so 128-0 has no crossing.
+test settle-10.3 {gates that never cross in a step of d7 fail with the step named} -body {
+    study [write_run stuck {{100 128} {500 0}} {0 0  115 0  155 128  515 128  555 0} 900 "" {
+        gt7 {0 0  104 0  124 1200}  gd7 {0 1200  100 1200  110 0}  drain7 {0 300}
+    }]
+} -result {1 {settle_study: gt7 and gd7 never cross in the step 128-0}}
+
+test settle-10.4 {old-format run prints exactly the old table} -body {
+    study $ramps
+} -result {step        delay, ps   rise, ps  t90 early, ps    t90, ps   end, bands
+0-200            25.0       40.0           65.0       65.0         0.00
+200-40           19.0       32.0           51.0       51.0         0.00}
+
+# step_nodes.sp writes drain7 and the dump gate as dump7, without gt7 and gd7.
+test settle-10.5 {run with drain7 but no gate columns prints the old table alone} -body {
+    expr {[study [write_run nodes {{100 200} {500 40}} {
+        0 0  120 0  170 200  515 200  555 40
+    } 900 "" {tail7 {0 900} dump7 {0 1200 500 0} drain7 {0 300 200 280}}]] eq [study $ramps]}
+} -result 1
+
+test settle-10.6 {gate columns in a run without a step of d7 fail} -body {
+    study [driver_run no_bit7 {{100 43 {}} {500 0 {}}} 900]
+} -match glob -result {1 {settle_study: no step of d7 in */no_bit7/step.dat}}
+
+# d7 rises, falls and rises again within one 100 ps group of edges.
+test settle-10.7 {d7 crossing more than once in one step fails} -body {
+    study [write_run bounce {{100 128} {150 0} {180 128}} {0 0  200 0  240 128} 600 "" {
+        gt7 {0 0  104 0  124 1200}  gd7 {0 1200  100 1200  110 0}  drain7 {0 300}
+    }]
+} -result {1 {settle_study: d7 crosses half the supply 3 times in the step 0-128}}
 
 file delete -force $scratch
 cleanupTests
