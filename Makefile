@@ -11,7 +11,7 @@ CELLS    := dca_unit dca_switch
 BENCHES  := swing ac dnl dnlrf offset step supply burst leak
 BENCH    ?= swing
 
-.PHONY: all layout stimulus envelope gmid test signoff sim studies dnl-compare dnl-split attempt shares topology-a clean
+.PHONY: all layout stimulus envelope gmid test signoff sim studies dnl-compare dnl-split attempt shares topology-a ideal-driver clean
 
 all: layout stimulus envelope gmid
 
@@ -189,13 +189,15 @@ dnl-split: $(foreach group,all $(SPLIT_GROUPS),$(foreach seed,$(SPLIT_SAMPLES),$
 	tclsh bench/dnl_study.tcl split $(DNL_STUDY)
 
 # ----------------------------------------------------------------------------
-# Attempts of the second cut, run outside CI
+# Attempts of the second and third cuts, run outside CI
 # ----------------------------------------------------------------------------
 # make -j6 attempt ATTEMPT=N runs attempt N through the corner benches and
 # the carrier DNL at tt and ff_hot, with the tt samples split by the device
-# group whose mismatch alone is kept.
+# group whose mismatch alone is kept.  The attempts of the third cut (5 on)
+# name bit 7's tail-switch gate GT, so their step runs also save the gates.
 
-ATTEMPT_BENCHES := step burst swing ac supply leak levels
+GATES           := $(if $(filter 1 2 3 4,$(ATTEMPT)),,step_gates)
+ATTEMPT_BENCHES := step burst swing ac supply leak levels $(GATES)
 ATTEMPT_GROUPS  := all_but_units all_but_pair all_but_switches
 
 define corner_run
@@ -256,6 +258,36 @@ $(STUDY)/topology_a/dca.spice: $(NETDIR)/dca.spice $(NETDIR)/dca_unit.spice $(NE
 topology-a: $(STUDY)/topology_a/dca.spice
 	for corner in tt ss_cold; do \
 	    $(MAKE) -s sim BENCH=step CORNER=$$corner NETLIST=$(STUDY)/topology_a/dca.spice TAG=$(PREFIX)topology_a_$$corner; done
+
+# ----------------------------------------------------------------------------
+# Ideal driver on the chosen cut, run outside CI
+# ----------------------------------------------------------------------------
+# The bit slice of netlist/probes/ideal_driver.spice replaces the cut's own,
+# so the gates follow the pin after a fixed delay and draw no charge.  The
+# second netlist also replaces the clamp source by an ideal one.
+
+$(STUDY)/ideal_driver/dca.spice: $(NETDIR)/dca.spice $(NETDIR)/dca_unit.spice $(NETDIR)/dca_switch.spice netlist/probes/ideal_driver.spice
+	mkdir -p $(@D)
+	cp $(NETDIR)/dca_unit.spice $(NETDIR)/dca_switch.spice $(@D)/
+	awk '/^\.subckt dca_bit / { skip = 1; while ((getline line < "netlist/probes/ideal_driver.spice") > 0) print line; next } \
+	     skip && /^\.ends dca_bit/ { skip = 0; next } !skip' $(NETDIR)/dca.spice > $@
+	grep -q "^BGT " $@
+
+$(STUDY)/ideal_clamp/dca.spice: $(STUDY)/ideal_driver/dca.spice
+	mkdir -p $(@D)
+	cp $(NETDIR)/dca_unit.spice $(NETDIR)/dca_switch.spice $(@D)/
+	sed -E 's/^XCLS .*/BCLS   VCLAMP VSS V = v(VDDH) - v(VX)/' $< > $@
+	grep -q "^BCLS " $@
+
+ideal-driver: $(STUDY)/ideal_driver/dca.spice $(STUDY)/ideal_clamp/dca.spice
+	for corner in $(CORNERS); do \
+	    $(MAKE) -s sim BENCH=step_gates CORNER=$$corner NETLIST=$(STUDY)/ideal_driver/dca.spice \
+	        TAG=$(PREFIX)ideal_driver_$$corner > /dev/null || exit 1; \
+	    $(MAKE) -s sim BENCH=step_gates CORNER=$$corner NETLIST=$(STUDY)/ideal_clamp/dca.spice \
+	        TAG=$(PREFIX)ideal_clamp_$$corner > /dev/null || exit 1; \
+	    echo "$$corner, ideal driver" && tclsh bench/settle_study.tcl build/sim/step_gates/$(PREFIX)ideal_driver_$$corner -margin 20 && \
+	    echo "$$corner, ideal driver and clamp source" && tclsh bench/settle_study.tcl build/sim/step_gates/$(PREFIX)ideal_clamp_$$corner -margin 20 \
+	    || exit 1; done
 
 clean:
 	rm -rf build
