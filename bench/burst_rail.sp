@@ -49,9 +49,10 @@ echo "$&start $&period $&pulses" >> burst_window.dat
 
 * drift of the gate low-level rail, for a stage that has one
 let vlow = v(xdut.vlow)
+let vlow_start_v = vlow[0]
 let vlow_rise_mv = 1000 * (vecmax(vlow) - vlow[0])
 let vlow_end_mv  = 1000 * (vlow[length(vlow) - 1] - vlow[0])
-echo "vlow_start_v = $&vlow[0]"
+echo "vlow_start_v = $&vlow_start_v"
 echo "vlow_rise_mv = $&vlow_rise_mv"
 echo "vlow_end_mv = $&vlow_end_mv"
 

@@ -7,14 +7,15 @@ Design review of the amplitude stage (DCA)
 
 This table carries every finding of the architecture review (R1 to R28), the
 findings of the first cut's review that the bench repairs and the second cut
-answer (R29 to R33, R35, R36 and R38) and the cases of the second review of
-the plan (C1 to C4) into the project. Each row names the failing case, its
+answer (R29 to R33, R35, R36 and R38), the findings of the second cut's
+review that the third cut's attempts answer (R39 to R44) and the cases of
+the second review of the plan (C1 to C4) into the project. Each row names the failing case, its
 severity, what the stage does about it, and the test, run or pending row that
 covers it. Figures come from the sign-off run of ``signoff run
 signoff/dca.toml`` unless a row names another command. The first cut and its
 figures are described in ``doc/first_cut.rst``, the attempts of the second
-cut in ``doc/settling_attempts.rst`` and the second cut in
-``doc/second_cut.rst``.
+and third cuts in ``doc/settling_attempts.rst``, the second cut in
+``doc/second_cut.rst`` and the third cut in ``doc/third_cut.rst``.
 
 2. Findings
 ===========
@@ -313,6 +314,76 @@ The findings of the architecture review are listed in the following table.
        0.002 LSB of the 4 GHz bench on three samples at tt and three at
        ff_hot_low. ``signoff sim signoff/dca.toml dnl --schematic``: 0.43 to
        0.61 LSB at mean + 3σ, every sample with a value.
+   * - R39
+     - high
+     - In the second cut a falling pin opens its tail switch before the dump
+       gate rises, the output overshoots by a third of the step before it
+       falls, and every window that turns a bit on reads the whole hold,
+       because the next falling pin disturbs its end. An ideal driver that
+       draws no charge still leaves 101 to 130 ps.
+     - Three attempts with a delayed gate drive. The third cut (attempt 7)
+       delays the tail switch's and the clamp's gate by a resistor of about
+       8 kΩ a unit and reads row 5 step by step at ff (133.5 ps); attempt 5,
+       a driver of two stages, at tt and ff, at 1.2 to 2.0 mA over row 6.
+       The bound is rewritten with the ideal driver's ceiling, 118.5 to
+       165.6 ps.
+     - ``make -j6 attempt ATTEMPT=5``, ``6`` and ``7`` and ``make
+       ideal-driver`` (``doc/settling_attempts.rst`` sections 10 to 13);
+       the unit drain's excursion and the overshoot in half-bands from
+       ``bench/settle_study.tcl`` on ``bench/step_gates.sp``, with
+       ``tests/settle.test``.
+   * - R40
+     - high
+     - A low gate level set from the bias reference's drain plus a threshold
+       less 50 mV leaves the off switches over threshold: 11 to 21 LSB
+       carried at code 0 and −20.2 dBc at ff_hot.
+     - Attempt 6 sets the rail from a replica of an off unit's drain behind
+       a dump-type switch and a diode of 64 tail switches at about 1 nA
+       each: an off switch carries 2.7 nA at tt statically, but the rail
+       sits at 0.50 to 0.74 V, where the drivers' pull-downs lose their
+       drive, and it rises by 110 to 179 mV in the bursts. The third cut
+       keeps the gates' low level at VSS.
+     - ``bench/levels.sp`` prints the off pairs' current at code 0
+       (``off_pair_ua``) at the six corners of every attempt: 0.00 to
+       0.48 µA, and 15.7 to 19.4 µA at ff_hot and ff_hot_low, in attempts 5
+       to 7. ``tests/attempt.test``.
+   * - R41
+     - high
+     - A driver that moves a gate before the pin's 50 % point still reads
+       128→213 at ss_cold as the whole hold.
+     - The ideal driver follows the pin 15 ps late, so no gate moves before
+       the midpoint. Attempt 5's first gate moves 12 to 34 ps after it. In
+       the third cut the resistor passes the pin's own overshoot above VDD
+       to GT before the pin falls (leads of −14 to −18 ps at ss and
+       ss_cold). The cut is judged on the step bench's own t90.
+     - The lead column of ``bench/settle_study.tcl`` with
+       ``tests/settle.test``; the settling rows of the sign-off run.
+   * - R42
+     - high
+     - The off switches' leakage spreads with their threshold and adds up to
+       0.37 LSB at the MSB carry at ss.
+     - The third cut keeps the gates' low level at VSS, so the off switch
+       leakage is that of the second cut.
+     - Carrier DNL of attempt 7 over 40 samples: 0.67 LSB at ss and
+       0.56 LSB at ff_hot at mean + 3σ (``doc/settling_attempts.rst``
+       section 12); the dnl row of the sign-off run.
+   * - R43
+     - medium
+     - Complementary pins from a flip-flop are skewed by 3.9 to 15.7 ps,
+       which moves a gate before the pin's midpoint.
+     - One pin a bit. Every attempt derives both gates from it inside the
+       slice; the third cut drives GT through its resistor and GD through
+       its inverter.
+     - Step bench, which drives one pin a bit; port table of
+       ``doc/third_cut.rst``.
+   * - R44
+     - medium
+     - A raised gate low level is a rail that every falling gate charges.
+     - Attempt 6 holds its rail by a shunt sink with 20 pF and one unit of
+       standing current. It rises by 110 mV at tt and 179 mV at ff_hot over
+       the 16-pulse burst, and the third cut has no such rail.
+     - ``make sim BENCH=burst_rail CORNER=C
+       NETLIST=netlist/attempts/6/dca.spice`` (``vlow_rise_mv``).
 
 3. Cases of the second review
 =============================

@@ -6,7 +6,9 @@ Amplitude stage (DCA): the second cut
 =========
 
 The second cut is topology B of the architecture, as the first cut was, with
-its gates driven from the code pins (``netlist/dca.spice``). The resistively
+its gates driven from the code pins (``netlist/dca.spice`` up to commit
+51b3eb9, and ``netlist/attempts/4/dca.spice``; the third cut of
+``doc/third_cut.rst`` replaced it). The resistively
 loaded NMOS pair is split into eight binary-weighted segments that share two
 120 Ω rppd loads. Each segment sits on its own tail over the current cell of
 its bit, and the cell's current goes either to the tail or to a dump node

@@ -1,5 +1,5 @@
 * ============================================================================
-* dca.spice    Segmented amplitude stage, second cut of topology B
+* dca.spice    Segmented amplitude stage, third cut of topology B
 * ============================================================================
 
 .include dca_unit.spice
@@ -8,14 +8,18 @@
 * ----------------------------------------------------------------------------
 * Bit slice, binary weight
 * ----------------------------------------------------------------------------
-* The pin drives the tail switch and the clamp itself, and one inverter
-* drives the dump switch, so every gate sits one stage or none from the pin.
-* In power-down the inverter's supply is off and its output is held low.
+* The pin drives the tail switch and the clamp through an rhigh resistor of
+* about 8 kOhm a unit, which delays their gate GT without drawing charge of
+* its own, and one inverter on the pin drives the dump switch.
+* Rhigh rather than rppd, because rppd of the same value adds about 1.5 fF a
+* unit to the pin.  In power-down the inverter's supply is off and its
+* output is held low.
 
 .subckt dca_bit D TAIL DUMP NBIAS VCLAMP PD VDDH VSS weight=1
 XU     X    NBIAS VSS                    dca_unit   m={weight}
-XSW    TAIL DUMP  X     D  GD VSS        dca_switch m={weight}
-XMCL   TAIL D     VCLAMP VCLAMP          sg13_lv_pmos w=0.30u l=0.13u ng=1 m={weight}
+XSW    TAIL DUMP  X     GT GD VSS        dca_switch m={weight}
+XRG    D    GT    VSS                    rhigh w=0.5u l=2.6u b=0 m={weight}
+XMCL   TAIL GT    VCLAMP VCLAMP          sg13_lv_pmos w=0.30u l=0.13u ng=1 m={weight}
 XMIN   GD   D     VSS   VSS              sg13_lv_nmos w=0.15u l=0.13u ng=1 m={weight}
 XMIP   GD   D     VDDH  VDDH             sg13_lv_pmos w=0.35u l=0.13u ng=1 m={weight}
 XMPD   GD   PD    VSS   VSS              sg13_lv_nmos w=0.15u l=0.13u ng=1 m={weight}

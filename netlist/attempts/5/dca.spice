@@ -11,9 +11,10 @@
 * Each unit has a two-stage driver.  Both gates sit one inverter after a
 * delay element: GT after the pin's inverter, GD after a resistor of about
 * 10 kOhm from the pin, so neither moves before the pin's midpoint.  Their
-* inverters pull up four times harder than they pull down, so the gate that
-* turns on rises before the gate that turns off falls.  The clamp's gate is
-* GT.  In power-down the drivers' supply is off and GT is held low.
+* PMOS devices are four times the width of their NMOS devices, so that the
+* gate that turns on rises before the gate that turns off falls.  The
+* clamp's gate is GT.  In power-down the drivers' supply is off and GT is
+* held low.
 
 .subckt dca_bit D TAIL DUMP NBIAS VCLAMP PD VDDH VSS weight=1
 XU     X    NBIAS VSS                    dca_unit   m={weight}

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The digitally controlled amplitude stage (DCA) sets the envelope of an impulse-radio UWB pulse. It is a resistively loaded NMOS differential pair split into eight binary-weighted segments that share 120 Ω loads. Each segment sits over its bit's current cell of 18 µA units, and a PMOS clamp holds the tail of an off segment 0.30 V below the supply. The code pins drive the tail switches and the clamps themselves, and one inverter a unit drives the dump switches. The schematic is `netlist/dca.spice`, the second cut. Its first central cells, the unit current source and the unit steering-switch pair, are drawn in `layout/draw.py`. The benches in `bench/` measure every row of the specification, which is locked in `signoff/dca.limits.toml`. The settling limit is 40 % of the shortest sample duration τmin, which the envelope study in `envelope/` computes from the IEEE 802.15.4 channel masks and writes to `envelope/tau_min.spice`. The device tables and the matching fit in `gmid/`, from which the sizer will size the stage, are built from ngspice runs of the kit's models. `doc/second_cut.rst` reports the second cut against that specification, `doc/settling_attempts.rst` the attempts from which it was chosen and the bound on settling, `doc/first_cut.rst` the first cut, `doc/envelope_study.rst` the envelope study and `doc/devices.rst` the device tables.
+The digitally controlled amplitude stage (DCA) sets the envelope of an impulse-radio UWB pulse. It is a resistively loaded NMOS differential pair split into eight binary-weighted segments that share 120 Ω loads. Each segment sits over its bit's current cell of 18 µA units, and a PMOS clamp holds the tail of an off segment 0.30 V below the supply. The code pins drive the tail switches and the clamps through a resistor of about 8 kΩ a unit, which delays them without drawing charge, and one inverter a unit drives the dump switches. The schematic is `netlist/dca.spice`, the third cut. Its first central cells, the unit current source and the unit steering-switch pair, are drawn in `layout/draw.py`. The benches in `bench/` measure every row of the specification, which is locked in `signoff/dca.limits.toml`. The settling limit is 40 % of the shortest sample duration τmin, which the envelope study in `envelope/` computes from the IEEE 802.15.4 channel masks and writes to `envelope/tau_min.spice`. The device tables and the matching fit in `gmid/`, from which the sizer will size the stage, are built from ngspice runs of the kit's models. `doc/third_cut.rst` reports the third cut against that specification, `doc/settling_attempts.rst` the attempts from which the second and third cuts were chosen and the bound on settling, `doc/second_cut.rst` and `doc/first_cut.rst` the earlier cuts, `doc/envelope_study.rst` the envelope study and `doc/devices.rst` the device tables.
 
 ## 2. Use
 
@@ -13,7 +13,7 @@ make signoff
 make test
 ```
 
-`make gmid` builds the device tables alone (`JOBS=N` runs N ngspice processes at once), `make sim BENCH=swing CORNER=ss` runs one bench alone at one corner in `build/sim/` (tt when no corner is given, `SEED=N` for mismatch sample N as signoff draws it), and `make studies`, `make -j6 dnl-compare` and `make -j6 dnl-split` run the studies of `doc/first_cut.rst`. `make -j6 attempt ATTEMPT=N` runs attempt N of `netlist/attempts/` through the corner benches and the carrier DNL and prints its table, and `make shares` and `make topology-a` run the time shares and the topology A run of `doc/second_cut.rst` and `doc/settling_attempts.rst`. The sampled DNL row runs `bench/dnl.tcl` as signoff's command: a mismatch sample measures the 4 GHz carrier at each bit and its running sum (`bench/dnl_carrier.sp`), and a corner sweeps all 256 codes statically (`bench/dnl.sp`). The step row runs `bench/step.tcl`: a corner runs the whole step sequence, and a mismatch sample the short sequence of the slowest steps (0, 255, 0, 1, 0, 127, 128, 127, 0). Only a last line of `SIGNOFF PASS` from `signoff run signoff/dca.toml` means that the stage is signed off. A last line of `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, which lists each open row, cell and fault with its reason.
+`make gmid` builds the device tables alone (`JOBS=N` runs N ngspice processes at once), `make sim BENCH=swing CORNER=ss` runs one bench alone at one corner in `build/sim/` (tt when no corner is given, `SEED=N` for mismatch sample N as signoff draws it), and `make studies`, `make -j6 dnl-compare` and `make -j6 dnl-split` run the studies of `doc/first_cut.rst`. `make -j6 attempt ATTEMPT=N` runs attempt N of `netlist/attempts/` through the corner benches and the carrier DNL and prints its table, `make ideal-driver` runs the step sequence with the bit slices' gates driven by ideal sources (`netlist/probes/ideal_driver.spice`), and `make shares` and `make topology-a` run the time shares and the topology A run of `doc/second_cut.rst` and `doc/settling_attempts.rst`. `tclsh bench/settle_study.tcl FOLDER -margin 20` splits each step of a step run into its shares, and on a run of `bench/step_gates.sp` also prints bit 7's gate crossing, its level, the unit drain's excursion and the overshoot. The sampled DNL row runs `bench/dnl.tcl` as signoff's command: a mismatch sample measures the 4 GHz carrier at each bit and its running sum (`bench/dnl_carrier.sp`), and a corner sweeps all 256 codes statically (`bench/dnl.sp`). The step row runs `bench/step.tcl`: a corner runs the whole step sequence, and a mismatch sample the short sequence of the slowest steps (0, 255, 0, 1, 0, 127, 128, 127, 0). Only a last line of `SIGNOFF PASS` from `signoff run signoff/dca.toml` means that the stage is signed off. A last line of `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, which lists each open row, cell and fault with its reason.
 
 ## 3. Tools
 
@@ -38,14 +38,14 @@ The folders follow the flow, as the following table shows.
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | schematic of the stage and its cells (SPICE), and the attempts of the second cut in `attempts/` |
+| `netlist/` | schematic of the stage and its cells (SPICE), the attempts of the second and third cuts in `attempts/` and probe slices in `probes/` |
 | `envelope/` | envelope study (Tcl package, channel table, driver), its FFT check and its committed results |
 | `gmid/` | device tables and matching fit (Tcl package, builder, one-point check) and their committed summary and fit |
 | `bench/` | ngspice benches, their shared harness, stimulus generator and measurement program |
 | `layout/` | KLayout driver that draws the cells |
 | `signoff/` | sign-off configuration, the locked specification and the open items |
 | `tests/` | Tcl tests, with `cases/` for inputs written here and `fixtures/` for files from elsewhere |
-| `doc/` | second-cut and first-cut reports, the attempts, envelope study, device report and the project's design review |
+| `doc/` | third-cut, second-cut and first-cut reports, the attempts, envelope study, device report and the project's design review |
 
 ## 5. CI time
 
@@ -70,4 +70,4 @@ CI runs on two cores and must end within 60 minutes, planned at 45. The table gi
 | tests | 37.3 | 1 | 0.6 |
 | total | | 578 | 83.0 |
 
-The benches take 80 CPU minutes and the build and the tests three more, which projects 42 minutes on two cores; two parallel runs have shared the cores at about 85 % of the table's speed, which gives about 49 minutes. `.ci/run` on a clean clone of commit c3924eb with an empty HOME and two cores, alone on the machine, ended in 41 minutes (2435 s). The sampled DNL is half of the CPU time, and the static sweep at the corners now an eighth: with the tail switches and clamps on the pins, the sweep's continuation from one code to the next falls back to gmin stepping at 226 of the 256 codes (16 in the first cut), and neither more iterations, SPARSE nor Gear integration avoided it. The first cut's benches took 85.0 CPU minutes on a clean clone of commit 5f6ca23, and its CI runs took 52 and 58 minutes (commits 5f6ca23 and 1c00fda). What was done to save time: the KLU solver (a third faster on the sweeps with equal figures), the benches' inverters left out where the code never steps, a start value for the reference node that saves the first operating point's gmin stepping, the step bench's final values taken by nine operating points instead of a whole sweep, a 4 ps step limit in the burst and the carrier transients, SPARSE only for the codes that KLU cannot start, and the short step sequence in the samples, which the architecture allows once the projection passes 45 minutes.
+The third cut's benches were timed against the second cut's once more on an idle core 7 around the same commands: swing, step, burst, the sampled DNL and the static sweep took 3.1, 8.2, 17.5, 9.5 and 60.6 CPU s against 3.6, 10.9, 15.5, 8.2 and 56.0 s, within 16 % either way, so the table, timed on the second cut while two other cores were loaded, stands for the third cut too. The benches take 80 CPU minutes and the build and the tests three more, which projects 42 minutes on two cores; two parallel runs have shared the cores at about 85 % of the table's speed, which gives about 49 minutes. `.ci/run` on a clean clone of commit c3924eb with an empty HOME and two cores, alone on the machine, ended in 41 minutes (2435 s). The sampled DNL is half of the CPU time, and the static sweep at the corners now an eighth: with the tail switches and clamps on the pins, the sweep's continuation from one code to the next falls back to gmin stepping at 226 of the 256 codes (16 in the first cut), and neither more iterations, SPARSE nor Gear integration avoided it. The first cut's benches took 85.0 CPU minutes on a clean clone of commit 5f6ca23, and its CI runs took 52 and 58 minutes (commits 5f6ca23 and 1c00fda). What was done to save time: the KLU solver (a third faster on the sweeps with equal figures), the benches' inverters left out where the code never steps, a start value for the reference node that saves the first operating point's gmin stepping, the step bench's final values taken by nine operating points instead of a whole sweep, a 4 ps step limit in the burst and the carrier transients, SPARSE only for the codes that KLU cannot start, and the short step sequence in the samples, which the architecture allows once the projection passes 45 minutes.
