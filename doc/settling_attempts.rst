@@ -702,15 +702,17 @@ overlap of its gates, attempt 6 adds a raised low level of the switch gates
 from a replica of an off unit's drain and a clamp gate of its own, and
 attempt 7 delays the pin's edge to the tail switch and the clamp by a
 resistor, which draws no charge of its own. The driver figures of the
-attempts are listed for the steps 0→255 (the slowest turn-on of the
-sequence at most corners) and 255→0 (the largest turn-off), at tt and
-ss_cold, from the runs of ``bench/step_gates.sp`` that ``make -j6 attempt``
-makes. The predictions beside them are hand values from the operating point
-of bit 0's slice in the second cut (``doc/second_cut.rst`` section 5.1) and
-from the device tables (``doc/devices.rst``): at tt and ss_cold an NMOS of
-L = 0.13 µm drives 352 and 203 µA/µm and a PMOS 173 and 104 µA/µm at
-VGS = VDD and VDS = VDD / 2, and their gates hold 1.89 and 1.55 fF/µm
-(1.83 and 1.49 fF/µm at ss_cold).
+attempts are listed for the steps 0→255 (a large turn-on, the slowest step
+of attempts 5 and 7 wherever they read the row step by step) and 255→0 (the
+largest turn-off), at tt and ss_cold, from the runs of
+``bench/step_gates.sp`` that ``make -j6 attempt`` makes. The predictions
+beside them are hand values from the operating point of bit 0's slice in
+the second cut (``doc/second_cut.rst`` section 5.1) and from the device
+tables of ``make gmid`` (``doc/devices.rst``), read with ``gmid::lookup`` at
+L = 0.13 µm, VGS = VDD and VDS = VDD / 2 (ss_cold at the grid's 1.075 V):
+at tt and ss_cold an NMOS drives 352 and 203 µA/µm and a PMOS 173 and
+104 µA/µm, and their gates hold 1.89 and 1.55 fF/µm at tt (1.83 and
+1.49 fF/µm at ss_cold).
 
 10. Attempt 5: a segment driver
 ===============================
@@ -748,8 +750,8 @@ below.
 
 The gate inverters' PMOS devices are four times the width of their NMOS
 devices, so that the gate that turns on rises before the gate that turns off
-falls, and the resistor delays GD's inverter by about as much as the pin's
-inverter delays GT's. The larger clamp capacitor answers the small steps at
+falls, and the resistor is meant to delay GD's inverter by about as much
+as the pin's inverter delays GT's. The larger clamp capacitor answers the small steps at
 ff_hot (section 9).
 
 10.2 Results
@@ -1063,18 +1065,17 @@ its charge into it and the shunt's amplifier, fed by one unit's current,
 follows too slowly. Its pull-downs fare worse than the rail: at tt their
 sources sit 0.56 V above their bulk and their gates only 0.6 V above their
 sources, so after bit 7 turns off GT falls from 1.39 to 0.60 V over about
-1.1 ns (``bench/step_gates.sp`` at tt) instead of a few picoseconds. The
-tail switch stays on while the dump takes the current, and the steps to
-lower codes read the whole hold (43→0 takes 307.7 ps at tt and does not
-settle within its 1 ns at ss_cold). The
-settle study cannot split the steps, because the gates of bit 7 never cross
-in 128→43. An off unit's drain sits at the dump level, 0.13 V at ss_cold
-to 0.50 V at ff_hot in the same probe, and a low level far enough above it
-to save charge leaves the pull-downs too little drive. The charge it saves
-on the switch gates, 0.17 to 0.24 mA at ff_hot with an ideal rail of 0.3 to
-0.45 V in probes on a scratch variant of attempt 5's driver, is small
-against attempt 5's 1.2 to 2.0 mA over the row. The bursts draw 7.07 to
-7.82 mA.
+1.1 ns (``bench/step_gates.sp`` at tt). The tail switch stays on while the
+dump takes the current, and the steps to lower codes read the whole hold
+(43→0 takes 307.7 ps at tt and does not settle within its 1 ns at ss_cold).
+The settle study cannot split the steps, because the gates of bit 7 never
+cross in 128→43. An off unit's drain sits at the dump level, 0.13 V at
+ss_cold to 0.50 V at ff_hot in the same probe, and a low level far enough
+above it to save charge leaves the pull-downs too little drive. The charge
+it saves on the switch gates, 0.17 to 0.24 mA at ff_hot with an ideal rail
+of 0.3 to 0.45 V in probes on a scratch variant of attempt 5's driver, is
+small against attempt 5's 1.2 to 2.0 mA over the row. The bursts draw 7.07
+to 7.82 mA.
 
 12. Attempt 7: a delay without a driver
 =======================================

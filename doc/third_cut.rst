@@ -10,11 +10,11 @@ the tail switches and the clamps delayed (``netlist/dca.spice``). Each code
 pin drives its bit's tail switches and clamps through an rhigh resistor of
 about 8 kΩ a unit, so that their gate GT follows the pin through a time
 constant of about 16 ps (8.0 kΩ against 2.0 fF of gates at tt), and one
-inverter a unit on the pin drives the dump switches as before. The resistor draws no charge of its
-own, and rhigh holds about an eighth of the capacitance that rppd would for
-the same value. ``doc/settling_attempts.rst`` records how this cut was
-chosen from three attempts and bounds what settling any driver could reach
-on this stage.
+inverter a unit on the pin drives the dump switches as before. The resistor
+draws no charge of its own, and rhigh holds about an eighth of the
+capacitance that rppd would for the same value.
+``doc/settling_attempts.rst`` records how this cut was chosen from three
+attempts and bounds what settling any driver could reach on this stage.
 
 The unit slice is listed in the following table. Only the gate resistor is
 new, and every other part of the stage is that of the second cut.
@@ -41,7 +41,8 @@ new, and every other part of the stage is that of the second cut.
      - the tail switch's gate is GT
    * - Gate resistor
      - rhigh 0.5/2.6 µm from the pin to GT
-     - about 8 kΩ at 27 °C, 9.2 kΩ at −40 °C
+     - about 8.0 kΩ at 27 °C and 9.2 kΩ at −40 °C by the kit's sheet and
+       contact resistance and temperature coefficient
    * - Off-state clamp
      - sg13_lv_pmos 0.3/0.13 µm, bulk on the clamp node
      - gate on GT
