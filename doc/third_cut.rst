@@ -133,7 +133,9 @@ ATTEMPT=7``).
 
 The stage has no layout yet, so ``signoff run signoff/dca.toml`` holds every
 row to the schematic (items ``ROW/schematic``). The figures below come from
-``make signoff`` on the tree of the commit that adds this report. Each row is
+``make signoff`` on the tree of the commit that adds this report, and
+``.ci/run`` on a clean clone of that commit, 49b5edc, wrote the same
+figures. Each row is
 the worst of the six corners, or of the samples where the row is sampled.
 The settling rows of the samples run the short step sequence of
 ``bench/step.tcl`` (0, 255, 0, 1, 0, 127, 128, 127, 0).
