@@ -1137,7 +1137,9 @@ unit margin (mV)             217.0    34.8   395.0   368.0     70.7       145.3
 
 The carrier DNL over the 40 samples and its split are listed below. The ss
 row comes from ``make sim BENCH=dnl_carrier CORNER=ss SEED=N
-NETLIST=netlist/attempts/7/dca.spice`` for N = 1 to 40.
+NETLIST=netlist/attempts/7/dca.spice`` for N = 1 to 40. The split switches
+mismatch off by model name (sg13_ devices and rppd), so the rhigh gate
+resistors keep their mismatch in every row; they carry no dc current.
 
 .. list-table::
    :header-rows: 1

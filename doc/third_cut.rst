@@ -415,7 +415,8 @@ rate. The count takes half a toggle's edges as rising at 1.2 V.
 The carrier DNL over 40 samples at each of tt, ss, ff and ff_hot comes from
 the sign-off run of section 4. The split by device group below comes from
 ``make -j6 attempt ATTEMPT=7``, which keeps the mismatch of one group alone
-in 40 samples at tt.
+in 40 samples at tt. The split switches mismatch off by model name (sg13_
+devices and rppd), so the rhigh gate resistors keep theirs in every row.
 
 .. list-table::
    :header-rows: 1
