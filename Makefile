@@ -11,7 +11,7 @@ CELLS    := dca_unit dca_switch
 BENCHES  := swing ac dnl dnlrf offset step supply burst leak
 BENCH    ?= swing
 
-.PHONY: all layout stimulus envelope gmid test signoff sim studies dnl-compare dnl-split attempt shares topology-a ideal-driver clean
+.PHONY: all layout stimulus envelope gmid test signoff sim studies dnl-compare dnl-split attempt shares topology-a ideal-driver power-down clean
 
 all: layout stimulus envelope gmid
 
@@ -82,7 +82,7 @@ NETLIST  ?= netlist/dca.spice
 PARAMS   ?=
 SEED     ?=
 TAG      ?= $(CORNER)$(if $(SEED),_sample_$(SEED))
-MEASURED := swing ac dnl dnl_carrier dnlrf step leak wake burst
+MEASURED := swing ac dnl dnl_carrier dnlrf step leak wake burst loop startup
 RUN      := build/sim/$(BENCH)/$(TAG)
 
 sim: stimulus
@@ -288,6 +288,78 @@ ideal-driver: $(STUDY)/ideal_driver/dca.spice $(STUDY)/ideal_clamp/dca.spice
 	    echo "$$corner, ideal driver" && tclsh bench/settle_study.tcl build/sim/step_gates/$(PREFIX)ideal_driver_$$corner -margin 20 && \
 	    echo "$$corner, ideal driver and clamp source" && tclsh bench/settle_study.tcl build/sim/step_gates/$(PREFIX)ideal_clamp_$$corner -margin 20 \
 	    || exit 1; done
+
+# ----------------------------------------------------------------------------
+# Power-down, wake-up and the bias loop, run outside CI
+# ----------------------------------------------------------------------------
+# make -j6 power-down runs the wake, loop and start-up benches at the
+# corners and the probes that find the causes of the wake-up effects.  The
+# loop netlist breaks the bias loop at the follower's gate with a series
+# source, which sees a gate on one side and the 6 pF reference node on the
+# other, so the return ratio needs no correction.  The probes hold the
+# header on, put the thin-oxide MOS capacitor back on the reference node,
+# the 1/1 um isolation switch back in the bias, or both as in the third
+# cut before.  The leakage of the held nodes is read at tt and ff_hot with
+# each node at its level in power-down.
+
+POWER        := $(STUDY)/power
+START_STATES := 1 2
+PROBES       := header_on mos_reference long_switch before
+HOLD_tt      := PARAMS="hold_reference=0.842 hold_bias=0.324"
+HOLD_ff_hot  := PARAMS="hold_reference=0.696 hold_bias=0.258"
+
+$(POWER)/loop/dca.spice: $(NETDIR)/dca.spice $(NETDIR)/dca_unit.spice $(NETDIR)/dca_switch.spice
+	mkdir -p $(@D)
+	cp $(NETDIR)/dca_unit.spice $(NETDIR)/dca_switch.spice $(@D)/
+	sed -E -e 's/^XMFB( +)VDDH( +)IBIAS NREF /XMFB\1VDDH\2NIG   NREF /' \
+	    -e '/^XMFB /a VBRK   NIG   IBIAS dc 0 ac 1' $(NETDIR)/dca.spice > $@
+	grep -q "^XMFB .* NIG " $@ && grep -q "^VBRK " $@
+
+$(POWER)/header_on/dca.spice: $(NETDIR)/dca.spice $(NETDIR)/dca_unit.spice $(NETDIR)/dca_switch.spice
+	mkdir -p $(@D)
+	cp $(NETDIR)/dca_unit.spice $(NETDIR)/dca_switch.spice $(@D)/
+	sed -E 's/^XMHDR( +)VDDH( +)PD( +)VDD /XMHDR\1VDDH\2VSS\3VDD /' $(NETDIR)/dca.spice > $@
+	grep -q "^XMHDR .* VSS " $@
+
+$(POWER)/mos_reference/dca.spice: $(NETDIR)/dca.spice $(NETDIR)/dca_unit.spice $(NETDIR)/dca_switch.spice
+	mkdir -p $(@D)
+	cp $(NETDIR)/dca_unit.spice $(NETDIR)/dca_switch.spice $(@D)/
+	sed -E 's/^XCNI .*/XCNI   VSS   IBIAS VSS  VSS  sg13_lv_nmos w=10u l=10u ng=1 m=5/' $(NETDIR)/dca.spice > $@
+	grep -q "^XCNI .*sg13_lv_nmos" $@
+
+$(POWER)/long_switch/dca.spice: $(NETDIR)/dca.spice $(NETDIR)/dca_unit.spice $(NETDIR)/dca_switch.spice
+	mkdir -p $(@D)
+	cp $(NETDIR)/dca_unit.spice $(NETDIR)/dca_switch.spice $(@D)/
+	sed -E 's/^(XMISO .*) w=[0-9.]+u +l=[0-9.]+u /\1 w=1u l=1u /' $(NETDIR)/dca.spice > $@
+	grep -q "^XMISO .* w=1u l=1u " $@
+
+$(POWER)/before/dca.spice: $(POWER)/mos_reference/dca.spice
+	mkdir -p $(@D)
+	cp $(NETDIR)/dca_unit.spice $(NETDIR)/dca_switch.spice $(@D)/
+	sed -E 's/^(XMISO .*) w=[0-9.]+u +l=[0-9.]+u /\1 w=1u l=1u /' $< > $@
+	grep -q "^XMISO .* w=1u l=1u " $@ && grep -q "^XCNI .*sg13_lv_nmos" $@
+
+define power_run
+$(POWER)/$(1)_$(3).txt: $(4)
+	mkdir -p $(POWER)
+	$(MAKE) -s sim BENCH=$(2) CORNER=$(3) NETLIST=$(or $(4),$(NETDIR)/dca.spice) \
+	    TAG=$(PREFIX)$(1)_$(3) $(5) > $$@.part
+	mv $$@.part $$@
+endef
+$(foreach corner,$(CORNERS),\
+    $(eval $(call power_run,wake,wake,$(corner),,)) \
+    $(eval $(call power_run,loop,loop,$(corner),$(POWER)/loop/dca.spice,)) \
+    $(foreach state,$(START_STATES),$(eval $(call power_run,startup_$(state),startup,$(corner),,PARAMS=state=$(state)))) \
+    $(foreach probe,$(PROBES),$(eval $(call power_run,wake_$(probe),wake,$(corner),$(POWER)/$(probe)/dca.spice,))))
+$(foreach corner,tt ff_hot,\
+    $(eval $(call power_run,hold_leak,hold_leak,$(corner),,$(HOLD_$(corner)))) \
+    $(eval $(call power_run,hold_leak_mos_reference,hold_leak,$(corner),$(POWER)/mos_reference/dca.spice,$(HOLD_$(corner)))))
+
+power-down: $(foreach corner,$(CORNERS),$(POWER)/wake_$(corner).txt $(POWER)/loop_$(corner).txt \
+                $(foreach state,$(START_STATES),$(POWER)/startup_$(state)_$(corner).txt) \
+                $(foreach probe,$(PROBES),$(POWER)/wake_$(probe)_$(corner).txt)) \
+            $(foreach corner,tt ff_hot,$(POWER)/hold_leak_$(corner).txt $(POWER)/hold_leak_mos_reference_$(corner).txt)
+	tclsh bench/power_study.tcl $(POWER) $(CORNERS)
 
 clean:
 	rm -rf build

@@ -836,13 +836,25 @@ proc ::measure::logic_edges {time vdd values} {
     return [list $rising $falling]
 }
 
-# Start-up runs from time 0 to the first power-down; wake-up from each
+# Start-up runs from time 0 to the first power-down, wake-up from each
 # falling PD edge to the next rising one.  Both settle into 1 % of the
 # output's value at 99 % of their window, which stays clear of the next
-# edge.  Entry ends when the supply current stays below 1 uA.  The droop of
-# NBIAS compares its value just before power-down with the value at 99 % of
-# the power-down window.
-proc ::measure::wake_figures {time vod vdd pd nbias idd} {
+# edge, and so does the clamp node after each wake-up.  Entry takes until
+# the supply current stays below 1 uA.  The power-down proper starts when
+# PD comes within 0.1 % of the supply and ends at 99 % of its length or
+# where PD leaves that band, whichever comes first, so a short pulse keeps
+# its falling edge out.  The supply current is averaged over its first
+# microsecond and over the rest, each where the power-down is long enough.
+# NBIAS changes at entry by its value 50 ns after the PD edge and droops by
+# its value at 99 % of the window, each against its value just before.
+namespace eval ::measure {
+    variable entry_settle_s 50e-9
+    variable first_window_s 1e-6
+}
+
+proc ::measure::wake_figures {time vod vdd pd nbias idd vclamp} {
+    variable entry_settle_s
+    variable first_window_s
     lassign [logic_edges $time $vdd $pd] rising falling
     if {![llength $rising]} {
         fail "no power-down pulse"
@@ -871,10 +883,39 @@ proc ::measure::wake_figures {time vod vdd pd nbias idd} {
         if {$down eq ""} {
             fail "power-down pulse $count never ends"
         }
-        set last  [expr {$up + 0.99 * ($down - $up)}]
+        if {$down - $up <= $entry_settle_s} {
+            fail "power-down pulse $count is not longer than [expr {1e9 * $entry_settle_s}] ns"
+        }
+        # PD within 0.1 % of the supply
+        set settled ""
+        set leaving ""
+        foreach t $time supply $vdd v $pd {
+            if {$t > $up && $t < $down && $v >= 0.999 * $supply} {
+                if {$settled eq ""} {
+                    set settled $t
+                }
+                set leaving $t
+            }
+        }
+        if {$settled eq ""} {
+            fail "PD of pulse $count never comes within 0.1 % of the supply"
+        }
+        set last  [expr {min($up + 0.99 * ($down - $up), $leaving)}]
         set entry [settle $time $idd $up $last 0.0 1e-6]
         dict set figures entry_ns_$count [expr {1e9 * [dict get $entry t90]}]
 
+        # power-down current
+        set split [expr {$settled + $first_window_s}]
+        if {$split <= $last} {
+            dict set figures ipd_first_ua_$count \
+                [expr {1e6 * [integral $time $idd $settled $split] / $first_window_s}]
+            if {$last - $split >= $first_window_s} {
+                dict set figures ipd_late_ua_$count \
+                    [expr {1e6 * [integral $time $idd $split $last] / ($last - $split)}]
+            }
+        }
+
+        # wake-up of the output and of the clamp node
         set end $stop
         foreach candidate $rising {
             if {$candidate > $down} {
@@ -886,12 +927,50 @@ proc ::measure::wake_figures {time vod vdd pd nbias idd} {
         set final [value_at $time $vod $end]
         set band  [expr {0.01 * abs($final)}]
         dict set figures wake_ns_$count [expr {1e9 * [dict get [settle $time $vod $down $end $final $band] t90]}]
+        set final [value_at $time $vclamp $end]
+        set band  [expr {0.01 * abs($final)}]
+        dict set figures clamp_ns_$count [expr {1e9 * [dict get [settle $time $vclamp $down $end $final $band] t90]}]
 
+        # bias node
         set before [value_at $time $nbias [expr {$up - 0.01 * ($down - $up)}]]
+        set at     [value_at $time $nbias [expr {$up + $entry_settle_s}]]
         set after  [value_at $time $nbias $last]
+        dict set figures nbias_entry_pct_$count [expr {100.0 * ($before - $at) / $before}]
         dict set figures droop_pct_$count [expr {100.0 * ($before - $after) / $before}]
     }
     return $figures
+}
+
+# ----------------------------------------------------------------------------
+# Start-up from a given state
+# ----------------------------------------------------------------------------
+# The output settles into 1 % of its operating point, which the deck finds
+# first and writes to startup_op.dat; a run that ends outside that band has
+# started into another state and fails.
+
+proc ::measure::read_operating_point {path} {
+    set table [read_table $path]
+    set rows  [llength [dict get $table rows]]
+    if {$rows != 1} {
+        fail "$rows rows instead of 1 in $path"
+    }
+    set vod [lindex [column $table vod] 0]
+    if {![is_number $vod] || $vod == 0} {
+        fail "no output at the operating point in $path"
+    }
+    return $vod
+}
+
+proc ::measure::startup_figures {time vod target} {
+    set band  [expr {0.01 * abs($target)}]
+    set final [lindex $vod end]
+    if {abs($final - $target) > $band} {
+        fail [format "output ends %.2f %% from its operating point" \
+            [expr {100.0 * ($final - $target) / abs($target)}]]
+    }
+    set start [lindex $time 0]
+    set stop  [lindex $time end]
+    return [dict create startup_ns [expr {1e9 * [dict get [settle $time $vod $start $stop $target $band] t90]}]]
 }
 
 # ----------------------------------------------------------------------------
@@ -943,6 +1022,93 @@ proc ::measure::ac_figures {freq gain} {
         set previous_db $db
     }
     fail "gain stays within 3 dB up to the highest frequency"
+}
+
+# ----------------------------------------------------------------------------
+# Bias loop gain
+# ----------------------------------------------------------------------------
+
+proc ::measure::read_loop {path} {
+    set table [read_table $path]
+    set freq  [column $table frequency]
+    set real  [column $table loop_re]
+    set imag  [column $table loop_im]
+    if {[llength $freq] < 2} {
+        fail "too few points in $path"
+    }
+    set previous 0
+    set row 0
+    foreach f $freq {
+        incr row
+        if {!($f > $previous)} {
+            fail "frequency not increasing at data row $row of $path"
+        }
+        set previous $f
+    }
+    return [dict create frequency $freq real $real imag $imag]
+}
+
+# The loop gain is the return ratio, positive at low frequency for a loop
+# that feeds back negatively.  Its phase is unwrapped from the lowest
+# frequency; the first unity crossing and the first -3 dB point are
+# interpolated in decibels against the logarithm of frequency.
+proc ::measure::loop_figures {freq real imag} {
+    set magnitude {}
+    set phase     {}
+    set previous  ""
+    foreach x $real y $imag {
+        set size [expr {hypot($x, $y)}]
+        if {!($size > 0)} {
+            fail "zero loop gain in the sweep"
+        }
+        set angle [expr {atan2($y, $x) * 180 / acos(-1)}]
+        if {$previous ne ""} {
+            while {$angle - $previous > 180} { set angle [expr {$angle - 360}] }
+            while {$angle - $previous < -180} { set angle [expr {$angle + 360}] }
+        }
+        lappend magnitude [expr {20 * log10($size)}]
+        lappend phase $angle
+        set previous $angle
+    }
+
+    set dc_db [lindex $magnitude 0]
+    if {!($dc_db > 0)} {
+        fail "loop gain below 1 at the lowest frequency"
+    }
+    if {abs([lindex $phase 0]) > 45} {
+        fail "loop gain not positive at the lowest frequency, phase [format %.1f [lindex $phase 0]] degrees"
+    }
+
+    set pole  ""
+    set unity ""
+    set f0 [lindex $freq 0]
+    set m0 $dc_db
+    set p0 [lindex $phase 0]
+    foreach f [lrange $freq 1 end] m [lrange $magnitude 1 end] p [lrange $phase 1 end] {
+        if {$pole eq "" && $m <= $dc_db - 3} {
+            set share [expr {($m0 - ($dc_db - 3)) / ($m0 - $m)}]
+            set pole  [expr {exp(log($f0) + $share * (log($f) - log($f0)))}]
+        }
+        if {$unity eq "" && $m <= 0} {
+            set share  [expr {$m0 / ($m0 - $m)}]
+            set unity  [expr {exp(log($f0) + $share * (log($f) - log($f0)))}]
+            set margin [expr {180 + $p0 + $share * ($p - $p0)}]
+        }
+        if {$pole ne "" && $unity ne ""} {
+            break
+        }
+        set f0 $f
+        set m0 $m
+        set p0 $p
+    }
+    if {$unity eq ""} {
+        fail "loop gain stays above 1 up to the highest frequency"
+    }
+    if {$pole eq ""} {
+        fail "loop gain stays within 3 dB up to the highest frequency"
+    }
+    return [dict create loop_gain_db $dc_db pole_khz [expr {$pole / 1e3}] \
+        unity_mhz [expr {$unity / 1e6}] phase_margin_deg $margin]
 }
 
 # ----------------------------------------------------------------------------
@@ -1173,7 +1339,7 @@ proc ::measure::main {arguments} {
     variable rf_codes
     variable bit_names
     variable burst_columns
-    set usage "usage: measure.tcl step|dnl|dnl_carrier|dnlrf|swing|leak|ac|wake|burst ?-dir DIR? ?options?"
+    set usage "usage: measure.tcl step|dnl|dnl_carrier|dnlrf|swing|leak|ac|loop|wake|startup|burst ?-dir DIR? ?options?"
 
     # options
     if {![llength $arguments]} {
@@ -1182,7 +1348,8 @@ proc ::measure::main {arguments} {
     set arguments [lassign $arguments kind]
     switch -- $kind {
         step                 { set allowed {-dir -taumin} }
-        dnl - ac - wake      { set allowed {-dir} }
+        dnl - ac - loop      { set allowed {-dir} }
+        wake - startup       { set allowed {-dir} }
         burst                { set allowed {-dir} }
         dnl_carrier          { set allowed {-dir -freq} }
         dnlrf - swing - leak { set allowed {-dir -freq} }
@@ -1219,14 +1386,24 @@ proc ::measure::main {arguments} {
             return [carrier_figures [read_carrier $dir $freq]]
         }
         wake {
-            set data [read_transient [file join $dir wake.dat] {vod vdd pd nbias idd}]
-            return [wake_figures {*}[lmap name {time vod vdd pd nbias idd} {dict get $data $name}]]
+            set columns {vod vdd pd nbias idd vclamp}
+            set data [read_transient [file join $dir wake.dat] $columns]
+            return [wake_figures {*}[lmap name [linsert $columns 0 time] {dict get $data $name}]]
+        }
+        startup {
+            set target [read_operating_point [file join $dir startup_op.dat]]
+            set data   [read_transient [file join $dir startup.dat] {vod}]
+            return [startup_figures [dict get $data time] [dict get $data vod] $target]
         }
         burst {
             set path   [file join $dir burst.dat]
             set window [read_window [file join $dir burst_window.dat]]
             set data   [read_transient $path $burst_columns]
             return [burst_figures $data $window $path]
+        }
+        loop {
+            set data [read_loop [file join $dir loop.dat]]
+            return [loop_figures {*}[lmap name {frequency real imag} {dict get $data $name}]]
         }
         ac {
             set data [read_ac [file join $dir ac.dat]]

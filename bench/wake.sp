@@ -15,25 +15,51 @@
 .param ibias  = 54u
 .param vx     = 0.3
 .param direct = 1
+.param held   = 255
 
 .include harness.spice
 .include stimulus/static.spice
-VCODE   code   0    dc 255
+VCODE   code   0    dc {held}
 
-* a short and a long power-down, after start-up from all nodes at zero
-VPD     pd     0    pwl(0 0 2u 0 2.002u {vdd} 2.1u {vdd} 2.102u 0
-+                       4u 0 4.002u {vdd} 24u {vdd} 24.002u 0)
+* Start-up from all nodes at zero takes up to 2.5 us at ss, so the first
+* power-down comes at 5 us.  Power-downs of 100 ns, 1 us and 20 us follow.
+VPD     pd     0    pwl(0       0       5u      0       5.002u  {vdd}
++                       5.1u    {vdd}   5.102u  0       8u      0
++                       8.002u  {vdd}   9u      {vdd}   9.002u  0
++                       12u     0       12.002u {vdd}   32u     {vdd}
++                       32.002u 0)
+
+* The trapezoidal rule leaves the current of an ideal source across a
+* capacitor ringing from point to point after an edge, up to 29 uA at tt
+* across the header's gate after entry.  Gear integration damps it.
+.option method=gear
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 1n 28u 0 5n uic
-let vod   = v(outp) - v(outn)
-let vdd   = v(vdd)
-let pd    = v(pd)
-let nbias = v(xdut.nbias)
-let idd   = -i(vdd)
-wrdata wake.dat vod vdd pd nbias idd
+save all @n.xdut.xcls.xmps.nsg13_lv_pmos[ids] @n.xdut.xcls.xm2.nsg13_lv_nmos[ids]
+tran 1n 36u 0 5n uic
+let vod    = v(outp) - v(outn)
+let vdd    = v(vdd)
+let pd     = v(pd)
+let nbias  = v(xdut.nbias)
+let idd    = -i(vdd)
+let vclamp = v(xdut.vclamp)
+
+* inner nodes of the bias loop and the switched supply
+let vddh   = v(xdut.vddh)
+let nref   = v(xdut.xbias.nref)
+let ni     = v(ibias)
+wrdata wake.dat vod vdd pd nbias idd vclamp vddh nref ni
+
+* clamp source: the follower's gate and sink bias, the mirror gate and the
+* currents of the mirror's output PMOS and the follower's output NMOS
+let a        = v(xdut.xcls.a)
+let nb       = v(xdut.xcls.nb)
+let pb       = v(xdut.xcls.pb)
+let mirror   = @n.xdut.xcls.xmps.nsg13_lv_pmos[ids]
+let follower = @n.xdut.xcls.xm2.nsg13_lv_nmos[ids]
+wrdata wake_clamp.dat vclamp a nb pb mirror follower
 .endc
 .end

@@ -8,14 +8,16 @@ Design review of the amplitude stage (DCA)
 This table carries every finding of the architecture review (R1 to R28), the
 findings of the first cut's review that the bench repairs and the second cut
 answer (R29 to R33, R35, R36 and R38), the findings of the second cut's
-review that the third cut's attempts answer (R39 to R44) and the cases of
-the second review of the plan (C1 to C4) into the project. Each row names the failing case, its
-severity, what the stage does about it, and the test, run or pending row that
-covers it. Figures come from the sign-off run of ``signoff run
-signoff/dca.toml`` unless a row names another command. The first cut and its
-figures are described in ``doc/first_cut.rst``, the attempts of the second
-and third cuts in ``doc/settling_attempts.rst``, the second cut in
-``doc/second_cut.rst`` and the third cut in ``doc/third_cut.rst``.
+review that the third cut's attempts answer (R39 to R44), the power-down
+finding R37, which the bias revision of the third cut answers, and the cases
+of the second review of the plan (C1 to C4) into the project. Each row names
+the failing case, its severity, what the stage does about it, and the test,
+run or pending row that covers it. Figures come from the sign-off run of
+``signoff run signoff/dca.toml`` unless a row names another command. The
+first cut and its figures are described in ``doc/first_cut.rst``, the
+attempts of the second and third cuts in ``doc/settling_attempts.rst``, the
+second cut in ``doc/second_cut.rst`` and the third cut in
+``doc/third_cut.rst``.
 
 2. Findings
 ===========
@@ -301,6 +303,24 @@ The findings of the architecture review are listed in the following table.
        ff_hot_low.
      - Burst bench (``vddh_min_v``) at the six corners;
        ``doc/second_cut.rst`` section 5.4.
+   * - R37
+     - medium
+     - After power-down entry the supply current reversed to about −3.7 µA
+       and decayed over 20 µs, NBIAS sagged 11 % at entry, and the stage
+       needed 447 ns to wake after a long power-down against 1.2 ns after a
+       short one.
+     - The reversal was trapezoidal ringing of the sources' current across
+       the header's gate, and the wake bench now runs with Gear integration.
+       The sag is the units' channel charge as their drains collapse, and it
+       returns at wake-up. The slow wake-up came from gate tunnelling of the
+       reference node's MOS capacitor, now a MIM capacitor, and of the bias
+       node's gates, recovered through the isolation switch, now 1/0.5 µm.
+       The wake-up after 20 µs is 41 to 464 ns against 1.0 to 12.0 ns after
+       100 ns, the clamp node recovers in 119 to 327 ns, and the supply
+       current averages at most 0.30 µA over the first microsecond.
+     - ``make -j6 power-down``; ``doc/third_cut.rst`` section 6; rows
+       ``wake:long_powerdown`` and ``wake:clamp_node`` in
+       ``signoff/pending``.
    * - R38
      - high
      - The static DNL sweep does not track the carrier's amplitude under

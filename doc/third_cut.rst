@@ -133,10 +133,9 @@ ATTEMPT=7``).
 
 The stage has no layout yet, so ``signoff run signoff/dca.toml`` holds every
 row to the schematic (items ``ROW/schematic``). The figures below come from
-``make signoff`` on the tree of the commit that adds this report, and
-``.ci/run`` on a clean clone of that commit, 49b5edc, wrote the same
-figures. Each row is
-the worst of the six corners, or of the samples where the row is sampled.
+``make signoff`` on the tree of the commit that adds section 6, with the
+bias revision of section 6.1. Each row is the worst of the six corners, or
+of the samples where the row is sampled.
 The settling rows of the samples run the short step sequence of
 ``bench/step.tcl`` (0, 255, 0, 1, 0, 127, 128, 127, 0).
 
@@ -151,13 +150,13 @@ The settling rows of the samples run the short step sequence of
      - Status
    * - swing, full-code swing
      - ≥ 300 mVpp
-     - 312.5
+     - 312.8
      - ff_hot
      - met
    * - swing_mc, 80 samples
      - ≥ 300 mVpp
-     - 310.7
-     - ff_hot, sample 2
+     - 311.1
+     - ff_hot, sample 7
      - met
    * - bandwidth
      - ≥ 5 GHz
@@ -166,7 +165,7 @@ The settling rows of the samples run the short step sequence of
      - met
    * - bandwidth_mc, 40 samples
      - ≥ 5 GHz
-     - 6.59
+     - 6.58
      - tt, sample 13
      - met
    * - dnl, mean + 3σ of 40 samples
@@ -201,8 +200,8 @@ The settling rows of the samples run the short step sequence of
      - missed
    * - settling_mc, 40 samples
      - ≤ 40 %
-     - 119.1
-     - tt, sample 27
+     - 119.0
+     - tt, sample 5
      - missed
    * - active_current, bursts
      - ≤ 6 mA
@@ -256,16 +255,23 @@ The settling rows of the samples run the short step sequence of
      - open
 
 The settling row reads the step bench's own t90 at each corner. It is
-63.4 % of τmin (133.5 ps, 0→255) at ff, where every step but the carries
+63.4 % of τmin (133.4 ps, 0→255) at ff, where every step but the carries
 settles before the next edge, and 119.1 to 119.6 % at the other five
 corners, where at least one step reads the whole hold (section 5.1 and
 ``doc/settling_attempts.rst`` section 12.3). The second cut read 119.3 to
 120.0 % at every corner. In the samples at tt, 38 of the 40 read the short
-sequence step by step, 62.6 to 80.5 % of τmin, and two (samples 27 and 40)
-read the whole hold. The burst current rises by 0.08 mA at ff_hot against
-the second cut and keeps 1.2 % of the row, and the carrier DNL at ss moves
-from 0.69 to 0.67 LSB. The other rows move by no more than 0.2 mVpp,
-0.01 GHz and 0.02 LSB.
+sequence step by step, 62.9 to 84.1 % of τmin, and two (samples 5 and 37)
+read the whole hold.
+
+The same run on commit 49b5edc, before the bias revision of section 6.1,
+compared the third cut with the second. The burst current rose by 0.08 mA
+at ff_hot and kept 1.2 % of the row, the carrier DNL at ss moved from 0.69
+to 0.67 LSB, and the other rows moved by no more than 0.2 mVpp, 0.01 GHz
+and 0.02 LSB. The revision then moved swing from 312.5 to 312.8 mVpp,
+swing_mc from 310.7 mVpp (sample 2) to 311.1 mVpp, bandwidth_mc from 6.59
+to 6.58 GHz, and the samples of settling_mc from 62.6 to 80.5 % with
+samples 27 and 40 at the whole hold to the figures above. Every other
+figure of the table and of section 5.2 is the same at the precision given.
 
 
 5. Budgets against the simulation
@@ -415,7 +421,7 @@ rate. The count takes half a toggle's edges as rising at 1.2 V.
 The carrier DNL over 40 samples at each of tt, ss, ff and ff_hot comes from
 the sign-off run of section 4. The split by device group below comes from
 ``make -j6 attempt ATTEMPT=7``, which keeps the mismatch of one group alone
-in 40 samples at tt. The split switches mismatch off by model name (sg13_
+in 40 samples at tt. The split switches mismatch off by model name (``sg13_``
 devices and rppd), so the rhigh gate resistors keep theirs in every row.
 
 .. list-table::
@@ -451,18 +457,374 @@ devices and rppd), so the rhigh gate resistors keep theirs in every row.
 6. Power-down and wake-up
 =========================
 
-``bench/wake.sp`` starts the stage from all nodes at zero, powers it down for
-100 ns and then for 20 µs, and wakes it each time (``make sim BENCH=wake``,
-tt). The output settles within 1 % in 1.60 µs after start-up, 5.3 ns after
-the short power-down and 501 ns after the long one, and NBIAS sags by 11.5
-and 11.9 % during them, against 1.60 µs, 9.5 ns and 501 ns in the second cut.
-The power-down entry and the wake-up were not designed again in this cut;
-their causes are the subject of design review R37 and stay open.
+6.1 Operation
+-------------
+
+When PD rises, the thick-oxide header cuts the switched supply VDDH, PDB
+opens the isolation switch between the bias loop's output NREF and the bias
+node NBIAS, and the dump switches' gates are pulled low. The reference
+current is held at zero by the bias generator. NBIAS keeps its charge on 21
+pF of MOS capacitor and 46 pF of unit gates (tt), so that the units restart
+at their working current when PD falls, and the stage draws only its
+leakage, at most 0.030 µA (row powerdown_current, ff_hot).
+
+This revision of the third cut changes two devices of the bias, and the
+reasons are given in section 6.3. The following table lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 44
+
+   * - Device
+     - Third cut before
+     - This revision
+   * - reference node capacitor (XCNI)
+     - sg13_lv_nmos 10/10 µm, five of them, 6.15 pF at tt
+     - cap_cmim 64/64 µm, 6.15 pF at typical, ±10 % at the cap corners
+   * - isolation switch (XMISO)
+     - sg13_lv_nmos 1/1 µm, 5.2 kΩ at tt
+     - sg13_lv_nmos 1/0.5 µm, 2.9 kΩ at tt
+
+6.2 Wake-up and power-down current
+----------------------------------
+
+``bench/wake.sp`` starts the stage from all nodes at zero with code 255 held
+and powers it down at 5, 8 and 12 µs for 100 ns, 1 µs and 20 µs, with PD
+edges of 2 ns and Gear integration (section 6.3). A wake-up is the time from
+PD's falling 50 % point until the output stays within 1 % of its value at
+the end of the wake window, 2.9 to 4.0 µs later, and likewise for the clamp
+node. The supply current is averaged from the moment PD comes within 0.1 %
+of the supply over the first microsecond and over the rest of the 20 µs. The
+figures at the six corners are listed in the following table, from ``make
+-j6 power-down`` on the tree of the commit that adds this section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ff_hot
+     - ss_cold
+     - ff_hot_low
+   * - start-up from zero (ns)
+     - 974
+     - 2029
+     - 537
+     - 807
+     - 1881
+     - 1173
+   * - wake-up after 100 ns (ns)
+     - 1.3
+     - 1.7
+     - 12.0
+     - 1.0
+     - 11.7
+     - 1.2
+   * - wake-up after 1 µs (ns)
+     - 5.3
+     - 1.7
+     - 19.1
+     - 5.7
+     - 13.7
+     - 1.2
+   * - wake-up after 20 µs (ns)
+     - 125.8
+     - 41.1
+     - 142.5
+     - 326.9
+     - 70.9
+     - 463.8
+   * - clamp node after 100 ns (ns)
+     - 192.9
+     - 140.9
+     - 279.7
+     - 264.0
+     - 119.0
+     - 178.4
+   * - clamp node after 1 µs (ns)
+     - 231.1
+     - 182.4
+     - 303.7
+     - 293.3
+     - 153.6
+     - 217.5
+   * - clamp node after 20 µs (ns)
+     - 251.3
+     - 209.2
+     - 307.2
+     - 326.8
+     - 173.4
+     - 255.6
+   * - supply in the first 1 µs (µA)
+     - 0.116
+     - 0.099
+     - 0.186
+     - 0.300
+     - 0.046
+     - 0.143
+   * - supply from 1 to 20 µs (µA)
+     - 0.0002
+     - 0.0028
+     - 0.0000
+     - 0.0301
+     - 0.0000
+     - 0.0289
+   * - NBIAS at entry (%)
+     - 11.43
+     - 11.81
+     - 10.87
+     - 16.28
+     - 7.90
+     - 15.11
+   * - NBIAS after 20 µs (%)
+     - 11.88
+     - 12.08
+     - 11.53
+     - 18.43
+     - 8.04
+     - 17.38
+
+NBIAS falls at entry by the same share before each of the three power-downs,
+and the table gives it 50 ns after PD's rising 50 % point. The supply
+current stays under the row's 1 µA from the end of the PD edge on, 0.30 µA
+at most over the first microsecond, and it settles to the static figure of
+row 6.
+
+The figures were checked at tt against a count and a second run. The clamp
+node's recovery after 100 ns, 192.9 ns, is close to a slew of its 19.8 pF
+over 0.50 V at the 52.6 µA of the mirror's output PMOS, 186 ns (both from
+the operating point that ``bench/loop.sp`` prints). The supply current from
+1 to 20 µs at ff_hot, 0.0301 µA, is the figure of row 6 from its own
+operating-point bench. The same wake and start-up benches with their
+``.option method=gear`` line removed read 0.165 µA over the first
+microsecond (the ringing of section 6.3 included in the average), 192.7 ns
+for the clamp node after 100 ns, 122.2 ns for the wake-up after 20 µs and
+2858.8 ns for the start-up from state 1 of section 6.5.
+
+A power-down between pulses of up to 1 µs can count on the output at full
+code within 1 % after 19.1 ns and on the clamp node within 1 % (about 9 mV,
+the VX tolerance that the step row was run with in section 7 of
+``doc/first_cut.rst``) after 304 ns, both at ff. A pulse should therefore
+start 310 ns or more after PD falls. After 20 µs the output needs up to 464
+ns (ff_hot_low) and the clamp node up to 327 ns (ff_hot).
+
+6.3 Causes
+----------
+
+The first cut's wake bench showed three effects (design review R37). Each is
+explained below with the run that shows it, followed by a fourth effect
+found on the way.
+
+**Supply current that reverses after entry.** The reversal came from the
+trapezoidal rule, not from the stage. After each PD edge the current of the
+ideal PD and VDD sources across the header's gate capacitance (sg13_hv_pmos
+3,000/0.45 µm) rings from one time point to the next. At tt the VDD current
+changed sign from each point to the next, up to 29 µA either way and still
+11 µA at the end of the 20 µs power-down (``make sim BENCH=wake`` on commit
+79cd7b8). In a copy of that netlist with ammeters in the header's source and
+bulk, the same ringing current flowed in at the PD pin and out at the
+header's source. A time average of it is close to zero, so the static figure
+was never in doubt. With Gear integration the same bench reads a supply
+current that falls below 1 µA within 7.4 ns of PD's rising 50 % point at tt
+and never reverses. The bench now runs with Gear, and the circuit needs no
+change.
+
+**NBIAS sag at entry.** When VDDH collapses, the units' drains fall from
+about 0.4 V to zero, the units leave saturation and their channels hold more
+charge under the gate, which the isolated NBIAS supplies. With the header
+held on through the power-down (probe ``header_on``), NBIAS moves by at most
+0.02 % at entry, so the isolation switch's own charge plays no part. A rough
+count, a third of the units' 46 pF times their 157 mV of overdrive
+(``bench/loop.sp`` at tt) shared with 67 pF, gives 36 mV against the 42 mV
+(11.4 %) simulated at tt. The charge returns when the drains rise at
+wake-up, which is why the output is back within 1 % in 1.0 to 12.0 ns after
+a short power-down. The sag needs no fix.
+
+**Slow wake-up after a long power-down.** Two leaks discharge held nodes
+during the power-down. The bias loop's reference node lost 27 nA at tt and
+64 nA at ff_hot through the gate tunnelling of its thin-oxide MOS capacitor,
+so the reference node fell by 29 mV (ss_cold) to 143 mV (ff_hot_low) over 20
+µs, the loop restarted from there, and NREF, to which the isolation switch
+reconnects NBIAS, came up low. The MIM capacitor leaves 0.11 and 2.5 nA, and
+the node falls by 0 to 16 mV. The bias node loses 5.9 nA at tt and 27 nA at
+ff_hot, of which the isolation switch carries 0.1 and 6.3 nA into the
+collapsed NREF and its MOS capacitor 1.4 and 5.0 nA, the rest being the
+units' gate tunnelling. These figures come from ``bench/hold_leak.sp``,
+which holds each node at its level in power-down. After the wake-up NBIAS
+has to recover this charge through the isolation switch, with a time
+constant of its resistance times 67 pF. The shorter switch halves that
+resistance and keeps the loop's phase margin at 79° or more (section 6.4).
+The wake-up after 20 µs, from the probes of ``make -j6 power-down``, is
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Wake-up after 20 µs (ns)
+     - tt
+     - ss
+     - ff
+     - ff_hot
+     - ss_cold
+     - ff_hot_low
+   * - third cut before
+     - 501.4
+     - 313.1
+     - 434.3
+     - 776.8
+     - 241.2
+     - 1053.5
+   * - MOS capacitor on the reference node
+     - 365.5
+     - 325.4
+     - 296.0
+     - 463.9
+     - 282.9
+     - 632.6
+   * - 1/1 µm isolation switch
+     - 201.1
+     - 22.5
+     - 240.8
+     - 614.9
+     - 28.2
+     - 863.5
+   * - this revision
+     - 125.8
+     - 41.1
+     - 142.5
+     - 326.9
+     - 70.9
+     - 463.8
+
+The unit gates' own leakage is left, and the wake-up after 20 µs is still
+more than ten times the one after 100 ns at every corner but ss_cold. It
+stands in ``signoff/pending`` as the row ``wake:long_powerdown``.
+
+**Clamp node.** The clamp node falls at entry, to 0.24 to 0.46 V within 100
+ns and to 0.00 to 0.27 V over 20 µs. When VDDH collapses, the bias of the
+follower's sink (node NB) collapses with it, the follower's gate node rises
+from 0.46 to 0.84 V and its output NMOS carries up to 0.40 mA out of the
+clamp node at tt. The mirror's output PMOS, whose gate PB the bias unit on
+the held NBIAS pulls to −0.07 V, carries up to 0.29 mA between the clamp
+node and the collapsing VDDH. These figures come from ``wake_clamp.dat`` of
+the same runs. With code 0 held through the power-down (``make sim
+BENCH=wake PARAMS=held=0``, tt) the node recovers in 78 to 82 ns, since VDDH
+then decays slowly. Holding the node would need the clamp source's wells and
+gates on the unswitched supply in power-down, which draw their own leakage
+there. The recovery of up to 327 ns stands in ``signoff/pending`` as the row
+``wake:clamp_node``.
+
+6.4 Bias loop stability
+-----------------------
+
+``bench/loop.sp`` breaks the loop at the follower's gate with a series
+source of 1 V ac, and the loop gain is the return from the reference node
+over the source. On one side of the break is a gate of 1 µm² and on the
+other side the 6 pF reference node, so the ratio needs no correction. The
+figures at the six corners are listed in the following table, from ``make
+-j6 power-down``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ff_hot
+     - ss_cold
+     - ff_hot_low
+   * - loop gain (dB)
+     - 51.0
+     - 50.0
+     - 44.8
+     - 33.8
+     - 55.5
+     - 46.8
+   * - dominant pole (kHz)
+     - 18.1
+     - 14.8
+     - 51.0
+     - 119.7
+     - 13.9
+     - 22.9
+   * - unity gain (MHz)
+     - 3.60
+     - 3.35
+     - 4.09
+     - 3.02
+     - 6.27
+     - 2.89
+   * - phase margin (°)
+     - 83.2
+     - 86.3
+     - 79.1
+     - 82.5
+     - 86.3
+     - 83.7
+
+The phase margin at tt is estimated by hand from the operating point that
+the bench prints. Above the dominant pole the follower's gain is its gm of
+182.6 µS over the conductance at NREF: its own gm and gmb, the diode load's
+194.9 µS and, once the bias node's 67 pF is a short, the isolation switch's
+341.4 µS, 0.247 in all. The unity-gain frequency is then 0.247 times the
+reference's 587.3 µS over 2π · 6.15 pF, 3.75 MHz. The switch and the bias
+node add a pole at 0.44 MHz and a zero at 0.81 MHz, which cost 5.6° at 3.75
+MHz, and the 0.72 pF of unit gates at NREF a pole at 164 MHz, which costs
+1.3°. With 89.7° from the dominant pole, the estimate is 83.4° against 83.2°
+simulated, and 3.75 against 3.60 MHz.
+
+6.5 Start-up
+------------
+
+``bench/startup.sp`` starts the stage from two other states, the transient
+beginning from an operating point with three nodes held. State 1 holds the
+reference node, NBIAS and the clamp node at the supply, and state 2 holds
+NBIAS at the supply and the other two at zero. Both end at the operating
+point that ``op`` finds, within 1 %. The times to 1 % are listed below, from
+``make -j6 power-down``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Start-up (ns)
+     - tt
+     - ss
+     - ff
+     - ff_hot
+     - ss_cold
+     - ff_hot_low
+   * - state 1
+     - 2859
+     - 4962
+     - 2093
+     - 2425
+     - 5521
+     - 2786
+   * - state 2
+     - 2855
+     - 4941
+     - 2092
+     - 2423
+     - 5453
+     - 2781
+
+From either state the bias node must discharge from the supply through the
+isolation switch into NREF, where only the diode-connected unit sinks the
+current, which sets these times.
 
 7. Runs
 =======
 
 Every figure names the command that made it. The sign-off figures come from
 ``make signoff``; the operating point, the time shares and the DNL split
-from ``make -j6 attempt ATTEMPT=7``; the wake-up from ``make sim
-BENCH=wake``. All were run on the tree of the commit that adds this report.
+from ``make -j6 attempt ATTEMPT=7``, run on the third cut before the
+revision of section 6.1 and not run again on it. The power-down, wake-up,
+loop and start-up figures come from ``make -j6 power-down``. The sign-off
+and power-down runs were made on the tree of the commit that adds section 6.

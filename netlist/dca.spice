@@ -45,6 +45,9 @@ XMD    VDDH CMI DUMP VSS sg13_lv_nmos w=1.20u l=0.13u ng=2 m=1
 * switch and the segment, so its drain sits at the units' VDS.  The follower
 * closes the loop; the capacitor on NI makes that node the dominant pole.
 * In power-down the isolation switch opens and NBIAS keeps its charge.
+* The capacitor on NI is a MIM capacitor because a thin-oxide MOS capacitor
+* of 6 pF there leaks 27 nA by gate tunnelling and lets the loop's starting
+* point sag during a long power-down.
 
 .subckt dca_bias IBIAS INP INN NBIAS PDB VDDH VSS
 XMPRP  IBIAS INP  TR    VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 m=3
@@ -53,8 +56,8 @@ XMSWR  TR    VDDH XR    VSS  sg13_lv_nmos w=0.7u  l=0.13u ng=1 m=3
 XUREF  XR    NREF VSS        dca_unit m=3
 XMFB   VDDH  IBIAS NREF VSS  sg13_lv_nmos w=2u    l=0.5u  ng=1 m=1
 XUFB   NREF  NREF VSS        dca_unit m=1
-XCNI   VSS   IBIAS VSS  VSS  sg13_lv_nmos w=10u   l=10u   ng=1 m=5
-XMISO  NREF  PDB  NBIAS VSS  sg13_lv_nmos w=1u    l=1u    ng=1 m=1
+XCNI   IBIAS VSS             cap_cmim     w=64u   l=64u   m=1
+XMISO  NREF  PDB  NBIAS VSS  sg13_lv_nmos w=1u    l=0.5u  ng=1 m=1
 XCNB   VSS   NBIAS VSS  VSS  sg13_lv_nmos w=10u   l=10u   ng=1 m=20
 .ends dca_bias
 

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The digitally controlled amplitude stage (DCA) sets the envelope of an impulse-radio UWB pulse. It is a resistively loaded NMOS differential pair split into eight binary-weighted segments that share 120 Ω loads. Each segment sits over its bit's current cell of 18 µA units, and a PMOS clamp holds the tail of an off segment 0.30 V below the supply. The code pins drive the tail switches and the clamps through a resistor of about 8 kΩ a unit, which delays them without drawing charge, and one inverter a unit drives the dump switches. The schematic is `netlist/dca.spice`, the third cut. Its first central cells, the unit current source and the unit steering-switch pair, are drawn in `layout/draw.py`. The benches in `bench/` measure every row of the specification, which is locked in `signoff/dca.limits.toml`. The settling limit is 40 % of the shortest sample duration τmin, which the envelope study in `envelope/` computes from the IEEE 802.15.4 channel masks and writes to `envelope/tau_min.spice`. The device tables and the matching fit in `gmid/`, from which the sizer will size the stage, are built from ngspice runs of the kit's models. `doc/third_cut.rst` reports the third cut against that specification, `doc/settling_attempts.rst` the attempts from which the second and third cuts were chosen and the bound on settling, `doc/second_cut.rst` and `doc/first_cut.rst` the earlier cuts, `doc/envelope_study.rst` the envelope study and `doc/devices.rst` the device tables.
+The digitally controlled amplitude stage (DCA) sets the envelope of an impulse-radio UWB pulse. It is a resistively loaded NMOS differential pair split into eight binary-weighted segments that share 120 Ω loads. Each segment sits over its bit's current cell of 18 µA units, and a PMOS clamp holds the tail of an off segment 0.30 V below the supply. The code pins drive the tail switches and the clamps through a resistor of about 8 kΩ a unit, which delays them without drawing charge, and one inverter a unit drives the dump switches. The schematic is `netlist/dca.spice`, the third cut with a revised bias. In power-down a thick-oxide header cuts the switched supply and the bias node keeps its charge, so the stage draws at most 0.030 µA and, after a power-down of up to 1 µs between pulses, has its output within 1 % in 19 ns and its clamp level in 304 ns. Its first central cells, the unit current source and the unit steering-switch pair, are drawn in `layout/draw.py`. The benches in `bench/` measure every row of the specification, which is locked in `signoff/dca.limits.toml`. The settling limit is 40 % of the shortest sample duration τmin, which the envelope study in `envelope/` computes from the IEEE 802.15.4 channel masks and writes to `envelope/tau_min.spice`. The device tables and the matching fit in `gmid/`, from which the sizer will size the stage, are built from ngspice runs of the kit's models. `doc/third_cut.rst` reports the third cut against that specification, `doc/settling_attempts.rst` the attempts from which the second and third cuts were chosen and the bound on settling, `doc/second_cut.rst` and `doc/first_cut.rst` the earlier cuts, `doc/envelope_study.rst` the envelope study and `doc/devices.rst` the device tables.
 
 ## 2. Use
 
@@ -13,7 +13,7 @@ make signoff
 make test
 ```
 
-`make gmid` builds the device tables alone (`JOBS=N` runs N ngspice processes at once), `make sim BENCH=swing CORNER=ss` runs one bench alone at one corner in `build/sim/` (tt when no corner is given, `SEED=N` for mismatch sample N as signoff draws it), and `make studies`, `make -j6 dnl-compare` and `make -j6 dnl-split` run the studies of `doc/first_cut.rst`. `make -j6 attempt ATTEMPT=N` runs attempt N of `netlist/attempts/` through the corner benches and the carrier DNL and prints its table, `make ideal-driver` runs the step sequence with the bit slices' gates driven by ideal sources (`netlist/probes/ideal_driver.spice`), and `make shares` and `make topology-a` run the time shares and the topology A run of `doc/second_cut.rst` and `doc/settling_attempts.rst`. `tclsh bench/settle_study.tcl FOLDER -margin 20` splits each step of a step run into its shares, and on a run of `bench/step_gates.sp` also prints bit 7's gate crossing, its level, the unit drain's excursion and the overshoot. The sampled DNL row runs `bench/dnl.tcl` as signoff's command: a mismatch sample measures the 4 GHz carrier at each bit and its running sum (`bench/dnl_carrier.sp`), and a corner sweeps all 256 codes statically (`bench/dnl.sp`). The step row runs `bench/step.tcl`: a corner runs the whole step sequence, and a mismatch sample the short sequence of the slowest steps (0, 255, 0, 1, 0, 127, 128, 127, 0). Only a last line of `SIGNOFF PASS` from `signoff run signoff/dca.toml` means that the stage is signed off. A last line of `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, which lists each open row, cell and fault with its reason.
+`make gmid` builds the device tables alone (`JOBS=N` runs N ngspice processes at once), `make sim BENCH=swing CORNER=ss` runs one bench alone at one corner in `build/sim/` (tt when no corner is given, `SEED=N` for mismatch sample N as signoff draws it), and `make studies`, `make -j6 dnl-compare` and `make -j6 dnl-split` run the studies of `doc/first_cut.rst`. `make -j6 attempt ATTEMPT=N` runs attempt N of `netlist/attempts/` through the corner benches and the carrier DNL and prints its table, `make ideal-driver` runs the step sequence with the bit slices' gates driven by ideal sources (`netlist/probes/ideal_driver.spice`), and `make shares` and `make topology-a` run the time shares and the topology A run of `doc/second_cut.rst` and `doc/settling_attempts.rst`. `make -j6 power-down` runs the wake-up, bias-loop and start-up benches at the six corners with the probes of `doc/third_cut.rst` section 6 and prints their tables. `tclsh bench/settle_study.tcl FOLDER -margin 20` splits each step of a step run into its shares, and on a run of `bench/step_gates.sp` also prints bit 7's gate crossing, its level, the unit drain's excursion and the overshoot. The sampled DNL row runs `bench/dnl.tcl` as signoff's command: a mismatch sample measures the 4 GHz carrier at each bit and its running sum (`bench/dnl_carrier.sp`), and a corner sweeps all 256 codes statically (`bench/dnl.sp`). The step row runs `bench/step.tcl`: a corner runs the whole step sequence, and a mismatch sample the short sequence of the slowest steps (0, 255, 0, 1, 0, 127, 128, 127, 0). Only a last line of `SIGNOFF PASS` from `signoff run signoff/dca.toml` means that the stage is signed off. A last line of `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, which lists each open row, cell and fault with its reason.
 
 ## 3. Tools
 
