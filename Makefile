@@ -300,7 +300,8 @@ ideal-driver: $(STUDY)/ideal_driver/dca.spice $(STUDY)/ideal_clamp/dca.spice
 # header on, put the thin-oxide MOS capacitor back on the reference node,
 # the 1/1 um isolation switch back in the bias, or both as in the third
 # cut before.  The leakage of the held nodes is read at tt and ff_hot with
-# each node at its level in power-down.
+# each node at its level in power-down, and the clamp source through entry
+# at tt.
 
 POWER        := $(STUDY)/power
 START_STATES := 1 2
@@ -351,6 +352,7 @@ $(foreach corner,$(CORNERS),\
     $(eval $(call power_run,loop,loop,$(corner),$(POWER)/loop/dca.spice,)) \
     $(foreach state,$(START_STATES),$(eval $(call power_run,startup_$(state),startup,$(corner),,PARAMS=state=$(state)))) \
     $(foreach probe,$(PROBES),$(eval $(call power_run,wake_$(probe),wake,$(corner),$(POWER)/$(probe)/dca.spice,))))
+$(eval $(call power_run,clamp_entry,clamp_entry,tt,,))
 $(foreach corner,tt ff_hot,\
     $(eval $(call power_run,hold_leak,hold_leak,$(corner),,$(HOLD_$(corner)))) \
     $(eval $(call power_run,hold_leak_mos_reference,hold_leak,$(corner),$(POWER)/mos_reference/dca.spice,$(HOLD_$(corner)))))
@@ -358,7 +360,8 @@ $(foreach corner,tt ff_hot,\
 power-down: $(foreach corner,$(CORNERS),$(POWER)/wake_$(corner).txt $(POWER)/loop_$(corner).txt \
                 $(foreach state,$(START_STATES),$(POWER)/startup_$(state)_$(corner).txt) \
                 $(foreach probe,$(PROBES),$(POWER)/wake_$(probe)_$(corner).txt)) \
-            $(foreach corner,tt ff_hot,$(POWER)/hold_leak_$(corner).txt $(POWER)/hold_leak_mos_reference_$(corner).txt)
+            $(foreach corner,tt ff_hot,$(POWER)/hold_leak_$(corner).txt $(POWER)/hold_leak_mos_reference_$(corner).txt) \
+            $(POWER)/clamp_entry_tt.txt
 	tclsh bench/power_study.tcl $(POWER) $(CORNERS)
 
 clean:

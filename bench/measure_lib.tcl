@@ -846,7 +846,9 @@ proc ::measure::logic_edges {time vdd values} {
 # its falling edge out.  The supply current is averaged over its first
 # microsecond and over the rest, each where the power-down is long enough.
 # NBIAS changes at entry by its value 50 ns after the PD edge and droops by
-# its value at 99 % of the window, each against its value just before.
+# its value at 99 % of the window, each against its value just before.  With
+# more than one power-down, the wake-up after the longest is also given
+# against the one after the shortest.
 namespace eval ::measure {
     variable entry_settle_s 50e-9
     variable first_window_s 1e-6
@@ -937,6 +939,18 @@ proc ::measure::wake_figures {time vod vdd pd nbias idd vclamp} {
         set after  [value_at $time $nbias $last]
         dict set figures nbias_entry_pct_$count [expr {100.0 * ($before - $at) / $before}]
         dict set figures droop_pct_$count [expr {100.0 * ($before - $after) / $before}]
+        lappend lengths [expr {$down - $up}] $count
+    }
+
+    # longest against shortest power-down
+    if {$count > 1} {
+        set order    [lsort -real -stride 2 -index 0 $lengths]
+        set shortest [dict get $figures wake_ns_[lindex $order 1]]
+        set longest  [dict get $figures wake_ns_[lindex $order end]]
+        if {!($shortest > 0)} {
+            fail "no wake-up time after the shortest power-down"
+        }
+        dict set figures wake_ratio [expr {$longest / $shortest}]
     }
     return $figures
 }

@@ -38,7 +38,6 @@ VPD     pd     0    pwl(0       0       5u      0       5.002u  {vdd}
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save all @n.xdut.xcls.xmps.nsg13_lv_pmos[ids] @n.xdut.xcls.xm2.nsg13_lv_nmos[ids]
 tran 1n 36u 0 5n uic
 let vod    = v(outp) - v(outn)
 let vdd    = v(vdd)
@@ -52,14 +51,5 @@ let vddh   = v(xdut.vddh)
 let nref   = v(xdut.xbias.nref)
 let ni     = v(ibias)
 wrdata wake.dat vod vdd pd nbias idd vclamp vddh nref ni
-
-* clamp source: the follower's gate and sink bias, the mirror gate and the
-* currents of the mirror's output PMOS and the follower's output NMOS
-let a        = v(xdut.xcls.a)
-let nb       = v(xdut.xcls.nb)
-let pb       = v(xdut.xcls.pb)
-let mirror   = @n.xdut.xcls.xmps.nsg13_lv_pmos[ids]
-let follower = @n.xdut.xcls.xm2.nsg13_lv_nmos[ids]
-wrdata wake_clamp.dat vclamp a nb pb mirror follower
 .endc
 .end

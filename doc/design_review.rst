@@ -318,9 +318,9 @@ The findings of the architecture review are listed in the following table.
        The wake-up after 20 µs is 41 to 464 ns against 1.0 to 12.0 ns after
        100 ns, the clamp node recovers in 119 to 327 ns, and the supply
        current averages at most 0.30 µA over the first microsecond.
-     - ``make -j6 power-down``; ``doc/third_cut.rst`` section 6; rows
-       ``wake:long_powerdown`` and ``wake:clamp_node`` in
-       ``signoff/pending``.
+     - ``make -j6 power-down``; ``doc/third_cut.rst`` section 6; the
+       project's row ``wake_ratio`` (wake bench in the sign-off) and its
+       rows in ``signoff/pending``.
    * - R38
      - high
      - The static DNL sweep does not track the carrier's amplitude under

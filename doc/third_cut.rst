@@ -135,7 +135,8 @@ The stage has no layout yet, so ``signoff run signoff/dca.toml`` holds every
 row to the schematic (items ``ROW/schematic``). The figures below come from
 ``make signoff`` on the tree of the commit that adds section 6, with the
 bias revision of section 6.1. Each row is the worst of the six corners, or
-of the samples where the row is sampled.
+of the samples where the row is sampled. The row ``wake_ratio`` is the
+project's own (section 6.3), and every other row is the specification's.
 The settling rows of the samples run the short step sequence of
 ``bench/step.tcl`` (0, 255, 0, 1, 0, 127, 128, 127, 0).
 
@@ -228,6 +229,11 @@ The settling rows of the samples run the short step sequence of
      - 0.0002
      - tt, sample 28
      - met
+   * - wake_ratio, the project's row
+     - ≤ 10
+     - 382
+     - ff_hot_low
+     - missed
    * - bandwidth_stretch
      - ≥ 10.6 GHz
      - 6.51
@@ -589,9 +595,9 @@ figures at the six corners are listed in the following table, from ``make
 
 NBIAS falls at entry by the same share before each of the three power-downs,
 and the table gives it 50 ns after PD's rising 50 % point. The supply
-current stays under the row's 1 µA from the end of the PD edge on, 0.30 µA
-at most over the first microsecond, and it settles to the static figure of
-row 6.
+current falls below the row's 1 µA within 2.7 to 10.4 ns of that point,
+averages 0.30 µA at most over the first microsecond, and settles to the
+static figure of row 6.
 
 The figures were checked at tt against a count and a second run. The clamp
 node's recovery after 100 ns, 192.9 ns, is close to a slew of its 19.8 pF
@@ -701,8 +707,10 @@ listed below.
      - 463.8
 
 The unit gates' own leakage is left, and the wake-up after 20 µs is still
-more than ten times the one after 100 ns at every corner but ss_cold. It
-stands in ``signoff/pending`` as the row ``wake:long_powerdown``.
+more than ten times the one after 100 ns at every corner but ss_cold. The
+wake bench runs in the sign-off too, and the project's own row
+``wake_ratio`` in ``signoff/dca.toml`` holds that ratio to at most 10 at
+every corner. It is missed and stands in ``signoff/pending``.
 
 **Clamp node.** The clamp node falls at entry, to 0.24 to 0.46 V within 100
 ns and to 0.00 to 0.27 V over 20 µs. When VDDH collapses, the bias of the
@@ -710,13 +718,14 @@ follower's sink (node NB) collapses with it, the follower's gate node rises
 from 0.46 to 0.84 V and its output NMOS carries up to 0.40 mA out of the
 clamp node at tt. The mirror's output PMOS, whose gate PB the bias unit on
 the held NBIAS pulls to −0.07 V, carries up to 0.29 mA between the clamp
-node and the collapsing VDDH. These figures come from ``wake_clamp.dat`` of
-the same runs. With code 0 held through the power-down (``make sim
-BENCH=wake PARAMS=held=0``, tt) the node recovers in 78 to 82 ns, since VDDH
-then decays slowly. Holding the node would need the clamp source's wells and
-gates on the unswitched supply in power-down, which draw their own leakage
-there. The recovery of up to 327 ns stands in ``signoff/pending`` as the row
-``wake:clamp_node``.
+node and the collapsing VDDH. These figures come from
+``bench/clamp_entry.sp`` at tt (``make -j6 power-down``). With code 0 held
+through the power-down (``make sim BENCH=wake PARAMS=held=0``, tt) the node
+recovers in 78 to 82 ns, since VDDH then decays slowly. Holding the node
+would need the clamp source's wells and gates on the unswitched supply in
+power-down, which draw their own leakage there. The recovery of up to 327 ns
+is not held by a row of its own and is named in the reason of the row
+``wake_ratio/schematic`` in ``signoff/pending``.
 
 6.4 Bias loop stability
 -----------------------
@@ -815,9 +824,12 @@ point that ``op`` finds, within 1 %. The times to 1 % are listed below, from
      - 5453
      - 2781
 
-From either state the bias node must discharge from the supply through the
-isolation switch into NREF, where only the diode-connected unit sinks the
-current, which sets these times.
+From either state the reference node falls to about 0.1 V at once, the
+follower turns off, and the bias node falls from the supply at about 0.4
+V/µs at tt (``startup.dat`` of the runs), which is the current that the
+diode-connected unit at NREF draws through the isolation switch from 67 pF.
+The output overshoots to 0.26 V at tt on the way while the units are
+overdriven, and the slow discharge sets these times.
 
 7. Runs
 =======
