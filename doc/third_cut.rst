@@ -133,12 +133,13 @@ ATTEMPT=7``).
 
 The stage has no layout yet, so ``signoff run signoff/dca.toml`` holds every
 row to the schematic (items ``ROW/schematic``). The figures below come from
-``make signoff`` on the tree of the commit that adds section 6, with the
-bias revision of section 6.1. Each row is the worst of the six corners, or
-of the samples where the row is sampled. The row ``wake_ratio`` is the
-project's own (section 6.3), and every other row is the specification's.
-The settling rows of the samples run the short step sequence of
-``bench/step.tcl`` (0, 255, 0, 1, 0, 127, 128, 127, 0).
+``make signoff`` on the tree of commit 71ddad8, with the bias revision of
+section 6.1, and ``.ci/run`` on a clean clone of that commit wrote the same
+figures. Each row is the worst of the six corners, or of the samples where
+the row is sampled. The row ``wake_ratio`` is the project's own (section
+6.3), and every other row is the specification's. The settling rows of the
+samples run the short step sequence of ``bench/step.tcl`` (0, 255, 0, 1, 0,
+127, 128, 127, 0).
 
 .. list-table::
    :header-rows: 1
@@ -501,8 +502,8 @@ PD's falling 50 % point until the output stays within 1 % of its value at
 the end of the wake window, 2.9 to 4.0 µs later, and likewise for the clamp
 node. The supply current is averaged from the moment PD comes within 0.1 %
 of the supply over the first microsecond and over the rest of the 20 µs. The
-figures at the six corners are listed in the following table, from ``make
--j6 power-down`` on the tree of the commit that adds this section.
+figures at the six corners are listed in the following table, from
+``make -j6 power-down`` on the tree of commit 71ddad8.
 
 .. list-table::
    :header-rows: 1
@@ -839,4 +840,4 @@ Every figure names the command that made it. The sign-off figures come from
 from ``make -j6 attempt ATTEMPT=7``, run on the third cut before the
 revision of section 6.1 and not run again on it. The power-down, wake-up,
 loop and start-up figures come from ``make -j6 power-down``. The sign-off
-and power-down runs were made on the tree of the commit that adds section 6.
+and power-down runs were made on the tree of commit 71ddad8.

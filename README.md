@@ -70,4 +70,4 @@ CI runs on two cores and must end within 60 minutes, planned at 45. The table gi
 | tests | 37.3 | 1 | 0.6 |
 | total | | 578 | 83.0 |
 
-The third cut's benches were timed against the second cut's once more on an idle core 7 around the same commands: swing, step, burst, the sampled DNL and the static sweep took 3.1, 8.2, 17.5, 9.5 and 60.6 CPU s against 3.6, 10.9, 15.5, 8.2 and 56.0 s, within 16 % either way, so the table, timed on the second cut while two other cores were loaded, stands for the third cut too. The benches take 80 CPU minutes and the build and the tests three more, which projects 42 minutes on two cores; two parallel runs have shared the cores at about 85 % of the table's speed, which gives about 49 minutes. `.ci/run` on a clean clone of commit 49b5edc, the third cut, with an empty HOME and two cores (taskset), alone on the machine, ended in 30 minutes (1811 s), against 41 minutes (2435 s) for the second cut on commit c3924eb. The sampled DNL is half of the CPU time, and the static sweep at the corners now an eighth: with the tail switches and clamps on the pins, the sweep's continuation from one code to the next falls back to gmin stepping at 226 of the 256 codes (16 in the first cut), and neither more iterations, SPARSE nor Gear integration avoided it. The first cut's benches took 85.0 CPU minutes on a clean clone of commit 5f6ca23, and its CI runs took 52 and 58 minutes (commits 5f6ca23 and 1c00fda). The wake bench, which the sign-off runs from the bias revision of `doc/third_cut.rst` section 6 on, took 12.9 CPU s a run at tt on an idle core 7 (`make sim BENCH=wake`), 1.3 CPU minutes at the six corners. What was done to save time: the KLU solver (a third faster on the sweeps with equal figures), the benches' inverters left out where the code never steps, a start value for the reference node that saves the first operating point's gmin stepping, the step bench's final values taken by nine operating points instead of a whole sweep, a 4 ps step limit in the burst and the carrier transients, SPARSE only for the codes that KLU cannot start, and the short step sequence in the samples, which the architecture allows once the projection passes 45 minutes.
+The third cut's benches were timed against the second cut's once more on an idle core 7 around the same commands: swing, step, burst, the sampled DNL and the static sweep took 3.1, 8.2, 17.5, 9.5 and 60.6 CPU s against 3.6, 10.9, 15.5, 8.2 and 56.0 s, within 16 % either way, so the table, timed on the second cut while two other cores were loaded, stands for the third cut too. The benches take 80 CPU minutes and the build and the tests three more, which projects 42 minutes on two cores; two parallel runs have shared the cores at about 85 % of the table's speed, which gives about 49 minutes. `.ci/run` on a clean clone of commit 49b5edc, the third cut, with an empty HOME and two cores (taskset), alone on the machine, ended in 30 minutes (1811 s), against 41 minutes (2435 s) for the second cut on commit c3924eb. The sampled DNL is half of the CPU time, and the static sweep at the corners now an eighth: with the tail switches and clamps on the pins, the sweep's continuation from one code to the next falls back to gmin stepping at 226 of the 256 codes (16 in the first cut), and neither more iterations, SPARSE nor Gear integration avoided it. The first cut's benches took 85.0 CPU minutes on a clean clone of commit 5f6ca23, and its CI runs took 52 and 58 minutes (commits 5f6ca23 and 1c00fda). The wake bench, which the sign-off runs from the bias revision of `doc/third_cut.rst` section 6 on, took 12.9 CPU s a run at tt on an idle core 7 (`make sim BENCH=wake`), 1.3 CPU minutes at the six corners. `.ci/run` on a clean clone of commit 71ddad8, which carries that revision, with an empty HOME and two cores (taskset), while cores 2 to 7 ran the power-down study in its first minutes, ended in 28 minutes (1706 s). What was done to save time: the KLU solver (a third faster on the sweeps with equal figures), the benches' inverters left out where the code never steps, a start value for the reference node that saves the first operating point's gmin stepping, the step bench's final values taken by nine operating points instead of a whole sweep, a 4 ps step limit in the burst and the carrier transients, SPARSE only for the codes that KLU cannot start, and the short step sequence in the samples, which the architecture allows once the projection passes 45 minutes.
