@@ -27,7 +27,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* operating point for the hand estimate
+* operating point for the phase-margin estimate
 op
 let gm_follower  = 1e6 * @n.xdut.xbias.xmfb.nsg13_lv_nmos[gm]
 let gmb_follower = 1e6 * @n.xdut.xbias.xmfb.nsg13_lv_nmos[gmb]

@@ -192,6 +192,16 @@ proc ::measure::read_sweep {path} {
     return $volts
 }
 
+# A table that the deck writes as one row
+proc ::measure::single_row {path} {
+    set table [read_table $path]
+    set rows  [llength [dict get $table rows]]
+    if {$rows != 1} {
+        fail "$rows rows instead of 1 in $path"
+    }
+    return $table
+}
+
 proc ::measure::read_tau {path} {
     if {$path eq ""} {
         return ""
@@ -469,6 +479,13 @@ proc ::measure::settle {time vod edge hold final half} {
         set t90   [expr {$ta + ($level - $va) / ($vb - $va) * ($tb - $ta) - $edge}]
     }
     return [dict create t90 $t90 peak [expr {$peak / $half}]]
+}
+
+# Settling time in ns into 1 % of the value at the end of the window
+proc ::measure::settle_ns {time values start end} {
+    set final [value_at $time $values $end]
+    set band  [expr {0.01 * abs($final)}]
+    return [expr {1e9 * [dict get [settle $time $values $start $end $final $band] t90]}]
 }
 
 proc ::measure::lsb_of {volts what} {
@@ -867,9 +884,7 @@ proc ::measure::wake_figures {time vod vdd pd nbias idd vclamp} {
     # start-up
     set start [lindex $time 0]
     set end   [expr {$start + 0.99 * ([lindex $rising 0] - $start)}]
-    set final [value_at $time $vod $end]
-    set band  [expr {0.01 * abs($final)}]
-    dict set figures startup_ns [expr {1e9 * [dict get [settle $time $vod $start $end $final $band] t90]}]
+    dict set figures startup_ns [settle_ns $time $vod $start $end]
 
     # entries and wake-ups
     set count 0
@@ -888,6 +903,7 @@ proc ::measure::wake_figures {time vod vdd pd nbias idd vclamp} {
         if {$down - $up <= $entry_settle_s} {
             fail "power-down pulse $count is not longer than [expr {1e9 * $entry_settle_s}] ns"
         }
+
         # PD within 0.1 % of the supply
         set settled ""
         set leaving ""
@@ -925,13 +941,9 @@ proc ::measure::wake_figures {time vod vdd pd nbias idd vclamp} {
                 break
             }
         }
-        set end   [expr {$down + 0.99 * ($end - $down)}]
-        set final [value_at $time $vod $end]
-        set band  [expr {0.01 * abs($final)}]
-        dict set figures wake_ns_$count [expr {1e9 * [dict get [settle $time $vod $down $end $final $band] t90]}]
-        set final [value_at $time $vclamp $end]
-        set band  [expr {0.01 * abs($final)}]
-        dict set figures clamp_ns_$count [expr {1e9 * [dict get [settle $time $vclamp $down $end $final $band] t90]}]
+        set end [expr {$down + 0.99 * ($end - $down)}]
+        dict set figures wake_ns_$count  [settle_ns $time $vod $down $end]
+        dict set figures clamp_ns_$count [settle_ns $time $vclamp $down $end]
 
         # bias node
         set before [value_at $time $nbias [expr {$up - 0.01 * ($down - $up)}]]
@@ -963,11 +975,7 @@ proc ::measure::wake_figures {time vod vdd pd nbias idd vclamp} {
 # started into another state and fails.
 
 proc ::measure::read_operating_point {path} {
-    set table [read_table $path]
-    set rows  [llength [dict get $table rows]]
-    if {$rows != 1} {
-        fail "$rows rows instead of 1 in $path"
-    }
+    set table [single_row $path]
     set vod [lindex [column $table vod] 0]
     if {![is_number $vod] || $vod == 0} {
         fail "no output at the operating point in $path"
@@ -991,24 +999,34 @@ proc ::measure::startup_figures {time vod target} {
 # Small-signal bandwidth
 # ----------------------------------------------------------------------------
 
-proc ::measure::read_ac {path} {
-    set table [read_table $path]
-    set freq  [column $table frequency]
-    set gain  [column $table gain]
+# Frequency column of a sweep, at least two points and increasing
+proc ::measure::frequencies {table path} {
+    set freq [column $table frequency]
     if {[llength $freq] < 2} {
         fail "too few points in $path"
     }
     set previous 0
     set row 0
-    foreach f $freq g $gain {
+    foreach f $freq {
         incr row
-        if {$f <= $previous} {
+        if {!($f > $previous)} {
             fail "frequency not increasing at data row $row of $path"
         }
+        set previous $f
+    }
+    return $freq
+}
+
+proc ::measure::read_ac {path} {
+    set table [read_table $path]
+    set freq  [frequencies $table $path]
+    set gain  [column $table gain]
+    set row 0
+    foreach g $gain {
+        incr row
         if {$g < 0} {
             fail "negative magnitude at data row $row of $path"
         }
-        set previous $f
     }
     return [dict create frequency $freq gain $gain]
 }
@@ -1044,21 +1062,9 @@ proc ::measure::ac_figures {freq gain} {
 
 proc ::measure::read_loop {path} {
     set table [read_table $path]
-    set freq  [column $table frequency]
+    set freq  [frequencies $table $path]
     set real  [column $table loop_re]
     set imag  [column $table loop_im]
-    if {[llength $freq] < 2} {
-        fail "too few points in $path"
-    }
-    set previous 0
-    set row 0
-    foreach f $freq {
-        incr row
-        if {!($f > $previous)} {
-            fail "frequency not increasing at data row $row of $path"
-        }
-        set previous $f
-    }
     return [dict create frequency $freq real $real imag $imag]
 }
 
@@ -1144,11 +1150,7 @@ namespace eval ::measure {
 # The deck writes one row: start of the first pulse, pulse period and
 # pulse count.
 proc ::measure::read_window {path} {
-    set table [read_table $path]
-    set rows  [llength [dict get $table rows]]
-    if {$rows != 1} {
-        fail "$rows rows instead of 1 in $path"
-    }
+    set table [single_row $path]
     set start  [lindex [column $table start]  0]
     set period [lindex [column $table period] 0]
     set pulses [lindex [column $table pulses] 0]

@@ -778,8 +778,8 @@ figures at the six corners are listed in the following table, from ``make
      - 86.3
      - 83.7
 
-The phase margin at tt is estimated by hand from the operating point that
-the bench prints. Above the dominant pole the follower's gain is its gm of
+A calculation from the operating point that the bench prints estimates the
+phase margin at tt. Above the dominant pole the follower's gain is its gm of
 182.6 µS over the conductance at NREF: its own gm and gmb, the diode load's
 194.9 µS and, once the bias node's 67 pF is a short, the isolation switch's
 341.4 µS, 0.247 in all. The unity-gain frequency is then 0.247 times the
