@@ -11,7 +11,7 @@ CELLS    := dca_unit dca_switch
 BENCHES  := swing ac dnl dnlrf offset step supply burst leak
 BENCH    ?= swing
 
-.PHONY: all layout stimulus envelope gmid test signoff sim studies dnl-compare dnl-split attempt shares topology-a ideal-driver power-down clean
+.PHONY: all layout stimulus envelope gmid test signoff sim studies dnl-compare dnl-split method-compare attempt shares topology-a ideal-driver power-down clean
 
 all: layout stimulus envelope gmid
 
@@ -187,6 +187,38 @@ dnl-compare: $(foreach bench,dnlrf dnl_carrier,$(foreach corner,$(COMPARE_CORNER
 
 dnl-split: $(foreach group,all $(SPLIT_GROUPS),$(foreach seed,$(SPLIT_SAMPLES),$(DNL_STUDY)/$(group)_$(seed).txt))
 	tclsh bench/dnl_study.tcl split $(DNL_STUDY)
+
+# ----------------------------------------------------------------------------
+# DNL methods against the ones that they replaced, run outside CI
+# ----------------------------------------------------------------------------
+# make -j6 method-compare runs the carrier DNL (dnl_carrier.sp against
+# dnl_carrier_fine.sp) and the static sweep (dnl.sp against
+# dnl_whole_codes.sp) on three samples at three corners, and the static
+# sweep at every corner, each under GNU time, and prints the table of
+# doc/third_cut.rst section 7.
+
+METHODS        := $(STUDY)/methods
+METHOD_CORNERS := tt ss ff_hot_low
+BEFORE_carrier := dnl_carrier_fine
+AFTER_carrier  := dnl_carrier
+BEFORE_static  := dnl_whole_codes
+AFTER_static   := dnl
+METHOD_RUNS    := $(foreach corner,$(METHOD_CORNERS),$(foreach seed,$(COMPARE_SAMPLES),carrier:$(corner):$(seed) static:$(corner):$(seed))) \
+                  $(foreach corner,$(CORNERS),static:$(corner):)
+
+define method_run
+$(METHODS)/$(1)_$(2)_$(3)$(if $(4),_sample_$(4)).txt:
+	mkdir -p $(METHODS)
+	/usr/bin/time -f 'user_s = %U\nsystem_s = %S' -o $$@.time \
+	    $(MAKE) -s sim BENCH=$(5) CORNER=$(3) $(if $(4),SEED=$(4)) TAG=$(PREFIX)method_$(3)$(if $(4),_sample_$(4)) > /dev/null
+	{ echo "folder = build/sim/$(5)/$(PREFIX)method_$(3)$(if $(4),_sample_$(4))"; cat $$@.time; } > $$@.part
+	mv $$@.part $$@
+endef
+$(foreach run,$(METHOD_RUNS),$(foreach side,before after,$(eval $(call method_run,$(side),$(word 1,$(subst :, ,$(run))),$(word 2,$(subst :, ,$(run))),$(word 3,$(subst :, ,$(run))),$(if $(filter before,$(side)),$(BEFORE_$(word 1,$(subst :, ,$(run)))),$(AFTER_$(word 1,$(subst :, ,$(run)))))))))
+
+method-compare: $(foreach run,$(METHOD_RUNS),$(foreach side,before after,\
+                    $(METHODS)/$(side)_$(word 1,$(subst :, ,$(run)))_$(word 2,$(subst :, ,$(run)))$(if $(word 3,$(subst :, ,$(run))),_sample_$(word 3,$(subst :, ,$(run)))).txt))
+	tclsh bench/method_study.tcl $(METHODS)
 
 # ----------------------------------------------------------------------------
 # Attempts of the second and third cuts, run outside CI

@@ -21,11 +21,13 @@
 VCODE   code   0    dc 0
 VPD     pd     0    dc 0
 
+* Quarter steps let each point start from the one before.  In whole codes
+* the sweep fell back to gmin stepping at 180 to 256 of the 256 codes.
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-dc vcode 0 255 1
+dc vcode 0 255 0.25
 let vod = v(outp) - v(outn)
 wrdata dnl.dat vod
 .endc

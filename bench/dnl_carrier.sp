@@ -21,15 +21,19 @@
 VCODE   code   0    dc 0
 VPD     pd     0    dc 0
 
-* Each code's tran reads the last two periods of 0.75 ns at 4 ps steps.
-* Against 1 ns at 2 ps the worst DNL of tt sample 1 moved by 0.001 LSB.
+* Each code's tran of 0.75 ns at 10 ps steps is read over its last two
+* periods.  doc/third_cut.rst section 7 compares it with the replaced
+* steps of 4 ps.
+* Each code's operating point needs gmin stepping, in which gmin falls by 2
+* at each step instead of 10, which takes fewer iterations in all.
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+option gminfactor=2
 foreach code 0 1 2 3 4 7 8 15 16 31 32 63 64 127 128 255
   alter vcode dc = $code
-  tran 1p 0.75n 0 4p
+  tran 1p 0.75n 0 10p
   let vod = v(outp) - v(outn)
   wrdata carrier_{$code}.dat vod
   destroy

@@ -49,6 +49,14 @@ XMP  Y A VDDD VDDD sg13_lv_pmos w=2u   l=0.13u ng=1 m=1
 
 .model forcing sw vt=0.5 vh=0.1 ron=1 roff=1e12
 .func codebit(c, k) {floor(c / pow(2, k) + 1e-4) - 2 * floor(c / pow(2, k + 1) + 1e-4)}
+
+* Between two whole codes each forced bit moves linearly from the lower
+* code's level to the upper one's, so a dc sweep in fractions of a code
+* follows the stage from one code to the next.  At whole codes the levels
+* are the code's bits.
+.func codefloor(c) {floor(c + 1e-4)}
+.func codelevel(c, k) {codebit(codefloor(c), k) + (c - codefloor(c)) * (codebit(codefloor(c) + 1, k) - codebit(codefloor(c), k))}
+
 VMODE   mode   0    dc {direct}
 .if (direct == 0)
 B0      s0     0    V = {vdd} * (1 - min(1, v(p0) + codebit(v(code), 0)))
@@ -76,14 +84,14 @@ VQ6     q6     d6   0
 XINV7   s7     q7   vddd 0 bench_inverter m=128
 VQ7     q7     d7   0
 .endif
-BF0     f0     0    V = {vdd} * min(1, v(p0) + codebit(v(code), 0))
-BF1     f1     0    V = {vdd} * min(1, v(p1) + codebit(v(code), 1))
-BF2     f2     0    V = {vdd} * min(1, v(p2) + codebit(v(code), 2))
-BF3     f3     0    V = {vdd} * min(1, v(p3) + codebit(v(code), 3))
-BF4     f4     0    V = {vdd} * min(1, v(p4) + codebit(v(code), 4))
-BF5     f5     0    V = {vdd} * min(1, v(p5) + codebit(v(code), 5))
-BF6     f6     0    V = {vdd} * min(1, v(p6) + codebit(v(code), 6))
-BF7     f7     0    V = {vdd} * min(1, v(p7) + codebit(v(code), 7))
+BF0     f0     0    V = {vdd} * min(1, v(p0) + codelevel(v(code), 0))
+BF1     f1     0    V = {vdd} * min(1, v(p1) + codelevel(v(code), 1))
+BF2     f2     0    V = {vdd} * min(1, v(p2) + codelevel(v(code), 2))
+BF3     f3     0    V = {vdd} * min(1, v(p3) + codelevel(v(code), 3))
+BF4     f4     0    V = {vdd} * min(1, v(p4) + codelevel(v(code), 4))
+BF5     f5     0    V = {vdd} * min(1, v(p5) + codelevel(v(code), 5))
+BF6     f6     0    V = {vdd} * min(1, v(p6) + codelevel(v(code), 6))
+BF7     f7     0    V = {vdd} * min(1, v(p7) + codelevel(v(code), 7))
 SF0     f0     d0   mode 0 forcing
 SF1     f1     d1   mode 0 forcing
 SF2     f2     d2   mode 0 forcing

@@ -164,32 +164,55 @@ proc ::measure::has_column {names name} {
     return [expr {$name in $names || "v($name)" in $names}]
 }
 
+# The sweep may step in a whole fraction of a code, taken from its first
+# step, and only the whole codes 0 to 255 are returned.
 proc ::measure::read_sweep {path} {
     set table [read_table $path]
     set codes [column $table v-sweep]
     set volts [column $table vod]
+    if {[llength $codes] < 2} {
+        fail "code 1 missing in $path"
+    }
+    if {abs([lindex $codes 0]) > 1e-6} {
+        fail "code 0 missing or out of order in $path"
+    }
+    set step     [expr {[lindex $codes 1] - [lindex $codes 0]}]
+    set per_code [expr {$step > 0 ? round(1.0 / $step) : 0}]
+    if {$per_code < 1 || abs($per_code * $step - 1) > 1e-6} {
+        fail "first step $step of $path is not a whole fraction of a code"
+    }
+    set last [expr {255 * $per_code}]
 
     set expected 0
-    foreach code $codes {
-        set rounded [expr {round($code)}]
-        if {abs($code - $rounded) > 1e-6} {
-            fail "code $code is not an integer in $path"
+    set whole    {}
+    foreach code $codes volt $volts {
+        set position [expr {$code * $per_code}]
+        set rounded  [expr {round($position)}]
+        if {abs($position - $rounded) > 1e-6 * $per_code} {
+            fail "code [expr {double($code)}] is off the sweep's steps of 1/$per_code in $path"
         }
         if {$rounded < $expected} {
-            fail "code $rounded repeated or out of order in $path"
+            fail "code [code_label $rounded $per_code] repeated or out of order in $path"
         }
-        if {$rounded > 255} {
-            fail "code $rounded beyond 255 in $path"
+        if {$rounded > $last} {
+            fail "code [code_label $rounded $per_code] beyond 255 in $path"
         }
         if {$rounded > $expected} {
-            fail "code $expected missing or out of order in $path"
+            fail "code [code_label $expected $per_code] missing or out of order in $path"
+        }
+        if {$rounded % $per_code == 0} {
+            lappend whole $volt
         }
         incr expected
     }
-    if {$expected < 256} {
-        fail "code $expected missing in $path"
+    if {$expected <= $last} {
+        fail "code [code_label $expected $per_code] missing in $path"
     }
-    return $volts
+    return $whole
+}
+
+proc ::measure::code_label {position per_code} {
+    return [format %g [expr {double($position) / $per_code}]]
 }
 
 # A table that the deck writes as one row
