@@ -191,7 +191,7 @@ dnl-split: $(foreach group,all $(SPLIT_GROUPS),$(foreach seed,$(SPLIT_SAMPLES),$
 # ----------------------------------------------------------------------------
 # DNL methods against the ones that they replaced, run outside CI
 # ----------------------------------------------------------------------------
-# make -j6 method-compare runs the carrier DNL (dnl_carrier.sp against
+# make -j7 method-compare runs the carrier DNL (dnl_carrier.sp against
 # dnl_carrier_fine.sp) and the static sweep (dnl.sp against
 # dnl_whole_codes.sp) on three samples at three corners, and the static
 # sweep at every corner, each under GNU time, and prints the table of

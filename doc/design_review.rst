@@ -96,8 +96,12 @@ The findings of the architecture review are listed in the following table.
      - high
      - Flat transients of the full array overrun the CI budget.
      - The schematic scales every unit slice with ``m``, so a bench
-       simulates about 170 devices. CI ran in 48 minutes on two cores, over
-       the 45 planned; the static DNL sweeps take most of it.
+       simulates about 170 devices. The sampled DNL reads the carrier at 16
+       codes instead of sweeping 256, and its transients and the static
+       sweep at the corners were made faster (``doc/third_cut.rst``
+       section 7). CI ended in 16 minutes on two cores alone on commit
+       2245c27, and the README projects 36 minutes with the checks of the
+       schematic, the CACE datasheet, the array and the whole stage.
      - The CPU-time table of the README.
    * - R9
      - medium

@@ -832,12 +832,132 @@ diode-connected unit at NREF draws through the isolation switch from 67 pF.
 The output overshoots to 0.26 V at tt on the way while the units are
 overdriven, and the slow discharge sets these times.
 
-7. Runs
+7. Faster DNL benches
+=====================
+
+7.1 Where the time went
+-----------------------
+
+The sign-off's benches took 38.5 CPU minutes on commit 29bddf4, of which
+the DNL row took 25.7, each bench timed with GNU time around ``signoff sim
+signoff/dca.toml BENCH --schematic`` over all its corners and samples. A
+mismatch sample of the carrier DNL runs 16 transients of 0.75 ns at 4 ps
+steps, one a code, and each starts from an operating point that needs gmin
+stepping, about 300 iterations from zeros. The operating points took about
+40 % of a sample's time (a probe deck with the operating points alone). The
+static sweep at the corners fell back to gmin stepping at 180 to 256 of its
+256 points, because each step in whole codes moves up to eight gates by the
+full supply at once.
+
+7.2 Changes
+-----------
+
+Two changes were kept, and neither touches the stage or the rows. The
+carrier transients run at 10 ps steps instead of 4 ps, which leaves 25
+points a period against the 16 that the reader needs, and their operating
+points step gmin down by a factor of 2 instead of 10 (``option
+gminfactor=2``), which took a quarter less time over 20 samples each at tt
+and at ss with no operating point lost. The static sweep steps in quarter codes,
+and between two whole codes the harness moves each forced pin linearly from
+one code's level to the next (``codelevel`` in ``bench/harness.spice``), so
+that each point starts from a close one. It falls back to gmin stepping at 3
+to 82 of its 1021 points, and its reader keeps the whole codes. At a whole
+code the pins are the code's bits, so every other bench sees no change.
+
+Four other ways were tried on probe decks that are not committed, and
+dropped:
+
+- One transient that holds the 16 codes in turn, 0.75, 1 or 1.5 ns each,
+  saves the 15 later operating points but moved the worst DNL or a step's
+  DNL by up to 0.20, 0.06 and 0.06 LSB on the three samples at tt and at
+  ff_hot_low. Holds of 1.5 ns did no better than 1 ns, so part of the stage
+  settles far slower than any hold that would save time.
+- A 0.5 ns transient read over its last period moved the worst DNL by at
+  most 0.002 LSB on three samples at tt and at ff_hot_low, but by 0.011 to
+  0.019 LSB on samples 26, 29, 34 and 36 at ss in a run of the whole row.
+  There the last period of a 0.75 ns transient reads 0.008 to 0.018 LSB on
+  the other side, so the two periods that the bench reads cancel what one
+  period alone keeps of the start.
+- Start values for all named nodes let the operating point of code 0
+  converge in 7 iterations without gmin stepping, and those of the bias
+  and clamp nodes and the gates alone in 15. The gates' values depend on
+  the code, and ngspice holds a deck's start values for the whole run.
+  Rereading the deck for each code (``alterparam`` and ``reset``) took
+  0.2 s a code, about as long as the gmin stepping that it would save.
+- A gmin factor of 2 in the static sweep lost the operating point of tt
+  sample 3 at code 191.75, where gmin stepping, source stepping and the
+  transient operating point all failed.
+
+7.3 Comparison
+--------------
+
+``make -j7 method-compare`` runs each method and the one that it replaced
+on three samples at tt, ss and ff_hot_low, and the static sweep also at the
+six corners, and compares the DNL of every code. The replaced methods stay
+as ``bench/dnl_carrier_fine.sp`` (4 ps steps) and
+``bench/dnl_whole_codes.sp`` (whole-code steps). The table below is its
+output on commit 2245c27, with seven runs at a time on the machine's eight
+cores. It gives the worst DNL of each method, the largest change of any
+code's DNL and the CPU seconds of each run. The target fails on a change
+above 0.01 LSB.
+
+.. code-block:: text
+
+   method   corner      sample    before     after change (code)     CPU s     CPU s
+   carrier  ff_hot_low       1    0.2057    0.2069  0.0012 (128)      9.59      4.75
+   carrier  ff_hot_low       2    0.1364    0.1371  0.0007 (128)      8.76      4.63
+   carrier  ff_hot_low       3    0.1687    0.1694  0.0007 ( 64)      8.26      4.26
+   carrier  ss               1    0.1701    0.1711  0.0010 (128)      7.72      3.81
+   carrier  ss               2    0.2127    0.2146  0.0019 (128)      7.79      3.75
+   carrier  ss               3    0.2553    0.2560  0.0019 (128)      8.37      3.77
+   carrier  tt               1    0.1978    0.1984  0.0010 ( 32)      7.80      3.86
+   carrier  tt               2    0.1007    0.1008  0.0004 ( 64)      7.54      4.09
+   carrier  tt               3    0.1373    0.1376  0.0005 ( 64)      7.73      4.01
+   carrier  total                                                     73.6      36.9
+   static   ff               -    0.0112    0.0112  0.0027 (129)     42.83      8.82
+   static   ff_hot           -    0.0217    0.0217  0.0016 (128)     43.79      7.77
+   static   ff_hot_low       -    0.0274    0.0274  0.0000 (190)     41.30      7.49
+   static   ff_hot_low       1    0.5192    0.5192  0.0000 (135)     43.24      6.23
+   static   ff_hot_low       2      none    0.4176                   46.96      7.51
+   static   ff_hot_low       3    0.2073    0.2073  0.0000 ( 29)     46.89      6.82
+   static   ss               -    0.0243    0.0243  0.0000 (222)     56.62     30.73
+   static   ss_cold          -    0.0088    0.0088  0.0001 (128)     67.77     27.33
+   static   ss               1    0.4557    0.4557  0.0000 (217)     46.38     15.81
+   static   ss               2    0.3618    0.3618  0.0000 (225)     45.78     19.06
+   static   ss               3    0.2154    0.2154  0.0000 (253)     50.47     17.12
+   static   tt               -    0.0169    0.0169  0.0016 (129)     39.00      8.98
+   static   tt               1    0.3766    0.3750  0.0015 (128)     34.75      8.95
+   static   tt               2    0.2951    0.2960  0.0016 (129)     36.23      8.24
+   static   tt               3    0.1259    0.1251  0.0015 (129)     42.69      7.05
+   static   total                                                    684.7     187.9
+   worst DNL in LSB before and after, largest change of any code's DNL; changes above 0.01 LSB: 0; runs where the replaced method read none: 1
+
+At ff_hot_low sample 2 the replaced whole-code sweep fell into a state
+without current from code 247 on, where the output reads −22 pV, and the
+quarter-step sweep stayed at the operating point. The sign-off runs the
+static sweep at the corners alone, where neither sweep entered that state,
+and such a state reads as an LSB of zero or less or as a DNL far below −1
+LSB, which fails the row. The transient start-up does not end in it at that
+sample: the stage starts in 1196 ns from zero (``make sim BENCH=wake CORNER=ff_hot_low SEED=2``) and in 2844 and
+2849 ns from the held states of section 6.5.
+
+The sign-off's DNL row was run whole by both methods (``signoff sim
+signoff/dca.toml dnl --schematic`` on commits 29bddf4 and 2245c27). Over
+the 160 samples the worst DNL of a sample moved by at most 0.0013 LSB at
+tt, 0.0025 at ss, 0.0012 at ff and 0.0022 at ff_hot, and the row moved from
+0.6720 to 0.6731 LSB at ss. The row took 14.5 CPU minutes against 25.7, and
+all the benches together 27.3 against 38.5 (the README's time table).
+
+8. Runs
 =======
 
-Every figure names the command that made it. The sign-off figures come from
-``make signoff``; the operating point, the time shares and the DNL split
-from ``make -j6 attempt ATTEMPT=7``, run on the third cut before the
-revision of section 6.1 and not run again on it. The power-down, wake-up,
-loop and start-up figures come from ``make -j6 power-down``. The sign-off
-and power-down runs were made on the tree of commit 71ddad8.
+Every figure names the command that made it. The sign-off figures of
+section 4 come from ``make signoff``; the operating point, the time shares
+and the DNL split from ``make -j6 attempt ATTEMPT=7``, run on the third cut
+before the revision of section 6.1 and not run again on it. The power-down,
+wake-up, loop and start-up figures come from ``make -j6 power-down``. The
+sign-off and power-down runs were made on the tree of commit 71ddad8. The
+figures of section 7 come from ``make -j7 method-compare`` on commit
+2245c27, from ``signoff sim signoff/dca.toml BENCH --schematic`` for every
+bench on commits 29bddf4 and 2245c27, seven runs at a time, and from probe
+decks that are not committed.

@@ -13,7 +13,7 @@ make signoff
 make test
 ```
 
-`make gmid` builds the device tables alone (`JOBS=N` runs N ngspice processes at once), `make sim BENCH=swing CORNER=ss` runs one bench alone at one corner in `build/sim/` (tt when no corner is given, `SEED=N` for mismatch sample N as signoff draws it), and `make studies`, `make -j6 dnl-compare` and `make -j6 dnl-split` run the studies of `doc/first_cut.rst`. `make -j6 attempt ATTEMPT=N` runs attempt N of `netlist/attempts/` through the corner benches and the carrier DNL and prints its table, `make ideal-driver` runs the step sequence with the bit slices' gates driven by ideal sources (`netlist/probes/ideal_driver.spice`), and `make shares` and `make topology-a` run the time shares and the topology A run of `doc/second_cut.rst` and `doc/settling_attempts.rst`. `make -j6 power-down` runs the wake-up, bias-loop and start-up benches at the six corners with the probes of `doc/third_cut.rst` section 6 and prints their tables. `tclsh bench/settle_study.tcl FOLDER -margin 20` splits each step of a step run into its shares, and on a run of `bench/step_gates.sp` also prints bit 7's gate crossing, its level, the unit drain's excursion and the overshoot. The sampled DNL row runs `bench/dnl.tcl` as signoff's command: a mismatch sample measures the 4 GHz carrier at each bit and its running sum (`bench/dnl_carrier.sp`), and a corner sweeps all 256 codes statically (`bench/dnl.sp`). The step row runs `bench/step.tcl`: a corner runs the whole step sequence, and a mismatch sample the short sequence of the slowest steps (0, 255, 0, 1, 0, 127, 128, 127, 0). Only a last line of `SIGNOFF PASS` from `signoff run signoff/dca.toml` means that the stage is signed off. A last line of `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, which lists each open row, cell and fault with its reason.
+`make gmid` builds the device tables alone (`JOBS=N` runs N ngspice processes at once), `make sim BENCH=swing CORNER=ss` runs one bench alone at one corner in `build/sim/` (tt when no corner is given, `SEED=N` for mismatch sample N as signoff draws it), and `make studies`, `make -j6 dnl-compare` and `make -j6 dnl-split` run the studies of `doc/first_cut.rst`. `make -j7 method-compare` runs the DNL benches against the methods that they replaced and prints the table of `doc/third_cut.rst` section 7.3. `make -j6 attempt ATTEMPT=N` runs attempt N of `netlist/attempts/` through the corner benches and the carrier DNL and prints its table, `make ideal-driver` runs the step sequence with the bit slices' gates driven by ideal sources (`netlist/probes/ideal_driver.spice`), and `make shares` and `make topology-a` run the time shares and the topology A run of `doc/second_cut.rst` and `doc/settling_attempts.rst`. `make -j6 power-down` runs the wake-up, bias-loop and start-up benches at the six corners with the probes of `doc/third_cut.rst` section 6 and prints their tables. `tclsh bench/settle_study.tcl FOLDER -margin 20` splits each step of a step run into its shares, and on a run of `bench/step_gates.sp` also prints bit 7's gate crossing, its level, the unit drain's excursion and the overshoot. The sampled DNL row runs `bench/dnl.tcl` as signoff's command: a mismatch sample measures the 4 GHz carrier at each bit and its running sum (`bench/dnl_carrier.sp`), and a corner sweeps all 256 codes statically (`bench/dnl.sp`). The step row runs `bench/step.tcl`: a corner runs the whole step sequence, and a mismatch sample the short sequence of the slowest steps (0, 255, 0, 1, 0, 127, 128, 127, 0). Only a last line of `SIGNOFF PASS` from `signoff run signoff/dca.toml` means that the stage is signed off. A last line of `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, which lists each open row, cell and fault with its reason.
 
 ## 3. Tools
 
@@ -49,25 +49,38 @@ The folders follow the flow, as the following table shows.
 
 ## 5. CI time
 
-CI runs on two cores and must end within 60 minutes, planned at 45. The table gives the CPU seconds of one run of each step with one thread and the runs that `signoff run` makes of each bench for the locked corners and samples, for the second cut. Each step was timed with `/usr/bin/time` on core 7 of the machine, one step after another, while other simulations ran on two of its other cores. The benches were timed around `make sim BENCH=NAME` at tt, the sampled DNL as `make sim BENCH=dnl_carrier SEED=1`, the sampled step as the difference of `signoff sim signoff/dca.toml step --schematic --corner tt` with two samples and with none, and the build and the tests around `make -B layout`, `make -B envelope`, `make -B gmid JOBS=1` and `tclsh tests/all.tcl`.
+CI runs on two cores and must end within 60 minutes, planned at 45, and `.ci/run` alone on two cores within 40. At its end `.ci/run` prints the wall time of its build, tests and sign-off steps. The following table gives the CPU minutes of each step for the third cut with its bias revision, before and after the faster DNL benches of `doc/third_cut.rst` section 7 (commits 29bddf4 and 2245c27). Each bench was timed with GNU time around `signoff sim signoff/dca.toml BENCH --schematic`, which makes all the runs of its corners and samples that `signoff run` makes, seven runs at a time on the machine's eight cores. The build and the tests were timed on one core of commit 29bddf4 around `make -B layout`, `make -B envelope`, `make -B gmid JOBS=1` and `tclsh tests/all.tcl`.
 
-| Step | CPU s a run | Runs | CPU min |
+| Step | Runs | CPU min, 29bddf4 | CPU min, 2245c27 |
 |---|---|---|---|
-| swing | 5.4 | 86 | 7.7 |
-| ac | 1.3 | 46 | 1.0 |
-| dnl at the corners, static sweep | 102.5 | 6 | 10.3 |
-| dnl in the samples, carrier | 16.0 | 160 | 42.6 |
-| offset | 0.9 | 166 | 2.4 |
-| supply | 1.8 | 46 | 1.4 |
-| step at the corners, whole sequence | 16.9 | 6 | 1.7 |
-| step in the samples, short sequence | 7.2 | 40 | 4.8 |
-| dnlrf | 39.3 | 6 | 3.9 |
-| leak | 5.2 | 6 | 0.5 |
-| burst, 16 pulses | 33.7 | 6 | 3.4 |
-| layout | 7.3 | 1 | 0.1 |
-| envelope study | 45.5 | 1 | 0.8 |
-| device tables | 105.7 | 1 | 1.8 |
-| tests | 37.3 | 1 | 0.6 |
-| total | | 578 | 83.0 |
+| swing | 86 | 2.8 | 3.0 |
+| ac | 46 | 0.5 | 0.5 |
+| dnl, static sweep at the corners and carrier in the samples | 166 | 25.7 | 14.5 |
+| offset | 166 | 1.5 | 1.4 |
+| supply | 46 | 0.7 | 0.6 |
+| step, whole sequence at the corners and short one in the samples | 46 | 2.7 | 2.8 |
+| dnlrf | 6 | 1.9 | 1.9 |
+| leak | 6 | 0.3 | 0.3 |
+| burst, 16 pulses | 6 | 1.4 | 1.4 |
+| wake | 6 | 1.0 | 1.0 |
+| all benches | 580 | 38.5 | 27.3 |
+| layout, envelope study, device tables and tests | 1 each | 1.5 | not timed again |
 
-The third cut's benches were timed against the second cut's once more on an idle core 7 around the same commands: swing, step, burst, the sampled DNL and the static sweep took 3.1, 8.2, 17.5, 9.5 and 60.6 CPU s against 3.6, 10.9, 15.5, 8.2 and 56.0 s, within 16 % either way, so the table, timed on the second cut while two other cores were loaded, stands for the third cut too. The benches take 80 CPU minutes and the build and the tests three more, which projects 42 minutes on two cores; two parallel runs have shared the cores at about 85 % of the table's speed, which gives about 49 minutes. `.ci/run` on a clean clone of commit 49b5edc, the third cut, with an empty HOME and two cores (taskset), alone on the machine, ended in 30 minutes (1811 s), against 41 minutes (2435 s) for the second cut on commit c3924eb. The sampled DNL is half of the CPU time, and the static sweep at the corners now an eighth: with the tail switches and clamps on the pins, the sweep's continuation from one code to the next falls back to gmin stepping at 226 of the 256 codes (16 in the first cut), and neither more iterations, SPARSE nor Gear integration avoided it. The first cut's benches took 85.0 CPU minutes on a clean clone of commit 5f6ca23, and its CI runs took 52 and 58 minutes (commits 5f6ca23 and 1c00fda). The wake bench, which the sign-off runs from the bias revision of `doc/third_cut.rst` section 6 on, took 12.9 CPU s a run at tt on an idle core 7 (`make sim BENCH=wake`), 1.3 CPU minutes at the six corners. `.ci/run` on a clean clone of commit 71ddad8, which carries that revision, with an empty HOME and two cores (taskset), while cores 2 to 7 ran the power-down study in its first minutes, ended in 28 minutes (1706 s). What was done to save time: the KLU solver (a third faster on the sweeps with equal figures), the benches' inverters left out where the code never steps, a start value for the reference node that saves the first operating point's gmin stepping, the step bench's final values taken by nine operating points instead of a whole sweep, a 4 ps step limit in the burst and the carrier transients, SPARSE only for the codes that KLU cannot start, and the short step sequence in the samples, which the architecture allows once the projection passes 45 minutes.
+The benches that did not change read up to 14 % apart in the two runs, which is the spread of this way of timing. `.ci/run` on a clean clone of commit 2245c27 with an empty HOME and two cores (taskset), alone on the machine, ended in 16 minutes (978 s), of which 65 s went to the build, 33 s to the tests and 879 s to the sign-off. Its 419 tests passed, the DNL row read 0.6731 LSB against 0.6720 in the run on commit 29bddf4, and every other sign-off figure agreed with that run to six digits. The same run took 29 minutes (1738 s) on commit 29bddf4, 30 minutes (1811 s) on the third cut's first commit 49b5edc and 41 minutes (2435 s) on the second cut's commit c3924eb. The table's 29 CPU minutes over those 16 minutes kept the two cores 89 % busy.
+
+The checks that the next issues add are projected in the following table, from the figures above and from the probes that it names. Two assumptions stand in for runs that cannot be made yet. A fault is taken to run its named row whole, and the whole stage's extraction, which keeps each bit's slices as one m-scaled slice with each net's parasitics lumped onto it, to take 1.5 times the schematic's CPU time in every bench.
+
+| Check to come | Issue | CPU min | Basis |
+|---|---|---|---|
+| xschem netlisting of the stage and its benches | schematic | 0.1 | xschem netlisted the kit's `inv_mc_tb.sch` in 0.08 CPU s |
+| fault `msb_half_width`, the dnl row again | schematic | 14.5 | the dnl row above |
+| fault `msb_switch_open`, the swing row again | schematic | 3.0 | the swing row above |
+| `make cace-short`, six benches once at tt | CACE | 0.3 and CACE's own time | the benches' runs at tt, 18 CPU s in all; installing CACE not timed |
+| drc, lvs and pex of `dca_array`, `make check-layout` | array | 1 | the kit's three DRC decks took 22 CPU s on a probe array of 380 `dca_unit` cells |
+| faults `array_spacing` and `guard_ring` | array | 0.5 | one more DRC run and the layout check |
+| drc, lvs and pex of the whole stage, fault `outputs_shorted` | whole stage | 2 | twice the array |
+| the benches on the whole stage's extraction | whole stage | 13.7 | half the benches' 27.3 CPU minutes more |
+
+The checks to come add 35 CPU minutes to today's 29. At the same 89 % of two cores, CI with all of them would take about 36 minutes, within the 45 planned. The fault that reruns the dnl row and the benches on the extraction make up four fifths of the addition.
+
+Time is saved by the KLU solver (a third faster on the sweeps with equal figures), the benches' inverters left out where the code never steps, a start value for the reference node that saves the first operating point's gmin stepping, the step bench's final values taken by nine operating points instead of a whole sweep, a 4 ps step limit in the burst transient and 10 ps in the carrier transients, gmin stepping by a factor of 2 in the carrier's operating points, the static sweep in quarter codes, SPARSE only for the codes that KLU cannot start, and the short step sequence in the samples, which the architecture allows once the projection passes 45 minutes.
