@@ -119,18 +119,25 @@ proc ::method::table {folder} {
             set new [read_record [file join $folder after_${kind}_$tag.txt]]
             set total_before [expr {$total_before + [dict get $old cpu_s]}]
             set total_after  [expr {$total_after  + [dict get $new cpu_s]}]
+
+            # present method, which must read
             set after [amplitudes $kind [dict get $new folder]]
             steps $after
 
-            # A replaced method that read no figure is shown, not compared.
-            if {[catch {steps [amplitudes $kind [dict get $old folder]]}]} {
+            # A replaced method whose stage was dead (no positive LSB) is
+            # shown, not compared; any other failure stops the table.
+            set before [amplitudes $kind [dict get $old folder]]
+            if {[catch {steps $before} message]} {
+                if {![string match "LSB of the amplitudes is not positive*" $message]} {
+                    fail $message
+                }
                 incr broken
                 set worst [dict get [compare $after $after] after]
                 lappend lines [format "%-8s %-11s %6s %9s %9.4f %13s %9.2f %9.2f" \
                     $kind $corner $sample none $worst "" [dict get $old cpu_s] [dict get $new cpu_s]]
                 continue
             }
-            set result [compare [amplitudes $kind [dict get $old folder]] $after]
+            set result [compare $before $after]
             if {[dict get $result change] > $tolerance} {
                 incr misses
             }

@@ -241,6 +241,18 @@ test input-1.6 {a missing carrier file fails} -body {
     run_study $folder
 } -match glob -result {1 {method_study: missing file */carrier_64.dat}}
 
+test input-1.6.before {a missing carrier file of the replaced method fails} -body {
+    set folder [study no_carrier_before]
+    file delete [file join $folder carrier_before carrier_64.dat]
+    run_study $folder
+} -match glob -result {1 {method_study: missing file */carrier_64.dat}}
+
+test input-1.6.garbled {a garbled sweep of the replaced method fails} -body {
+    set folder [study garbled_before]
+    write_text [file join $folder static_before dnl.dat] " v-sweep vod\n 0 x\n"
+    run_study $folder
+} -match glob -result {1 {method_study: non-numeric value x at line 2 of */static_before/dnl.dat}}
+
 test input-1.7 {a sweep with a fractional row missing fails} -body {
     set folder [study no_row]
     set path  [file join $folder static_after dnl.dat]
