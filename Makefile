@@ -206,18 +206,27 @@ AFTER_static   := dnl
 METHOD_RUNS    := $(foreach corner,$(METHOD_CORNERS),$(foreach seed,$(COMPARE_SAMPLES),carrier:$(corner):$(seed) static:$(corner):$(seed))) \
                   $(foreach corner,$(CORNERS),static:$(corner):)
 
+# A run is KIND:CORNER:SEED, with no seed at a corner.
+method_kind   = $(word 1,$(subst :, ,$(1)))
+method_corner = $(word 2,$(subst :, ,$(1)))
+method_seed   = $(word 3,$(subst :, ,$(1)))
+method_tag    = $(call method_corner,$(1))$(if $(call method_seed,$(1)),_sample_$(call method_seed,$(1)))
+method_file   = $(METHODS)/$(2)_$(call method_kind,$(1))_$(call method_tag,$(1)).txt
+
 define method_run
-$(METHODS)/$(1)_$(2)_$(3)$(if $(4),_sample_$(4)).txt:
+$(call method_file,$(1),$(2)):
 	mkdir -p $(METHODS)
 	/usr/bin/time -f 'user_s = %U\nsystem_s = %S' -o $$@.time \
-	    $(MAKE) -s sim BENCH=$(5) CORNER=$(3) $(if $(4),SEED=$(4)) TAG=$(PREFIX)method_$(3)$(if $(4),_sample_$(4)) > /dev/null
-	{ echo "folder = build/sim/$(5)/$(PREFIX)method_$(3)$(if $(4),_sample_$(4))"; cat $$@.time; } > $$@.part
+	    $(MAKE) -s sim BENCH=$(3) CORNER=$(call method_corner,$(1)) $(if $(call method_seed,$(1)),SEED=$(call method_seed,$(1))) \
+	    TAG=$(PREFIX)method_$(call method_tag,$(1)) > /dev/null
+	{ echo "folder = build/sim/$(3)/$(PREFIX)method_$(call method_tag,$(1))"; cat $$@.time; } > $$@.part
 	mv $$@.part $$@
 endef
-$(foreach run,$(METHOD_RUNS),$(foreach side,before after,$(eval $(call method_run,$(side),$(word 1,$(subst :, ,$(run))),$(word 2,$(subst :, ,$(run))),$(word 3,$(subst :, ,$(run))),$(if $(filter before,$(side)),$(BEFORE_$(word 1,$(subst :, ,$(run)))),$(AFTER_$(word 1,$(subst :, ,$(run)))))))))
+$(foreach run,$(METHOD_RUNS),\
+    $(eval $(call method_run,$(run),before,$(BEFORE_$(call method_kind,$(run))))) \
+    $(eval $(call method_run,$(run),after,$(AFTER_$(call method_kind,$(run))))))
 
-method-compare: $(foreach run,$(METHOD_RUNS),$(foreach side,before after,\
-                    $(METHODS)/$(side)_$(word 1,$(subst :, ,$(run)))_$(word 2,$(subst :, ,$(run)))$(if $(word 3,$(subst :, ,$(run))),_sample_$(word 3,$(subst :, ,$(run)))).txt))
+method-compare: $(foreach run,$(METHOD_RUNS),$(call method_file,$(run),before) $(call method_file,$(run),after))
 	tclsh bench/method_study.tcl $(METHODS)
 
 # ----------------------------------------------------------------------------
