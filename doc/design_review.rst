@@ -9,10 +9,11 @@ This table carries every finding of the architecture review (R1 to R28), the
 findings of the first cut's review that the bench repairs and the second cut
 answer (R29 to R33, R35, R36 and R38), the findings of the second cut's
 review that the third cut's attempts answer (R39 to R44), the power-down
-finding R37, which the bias revision of the third cut answers, and the cases
-of the second review of the plan (C1 to C4) into the project. Each row names
-the failing case, its severity, what the stage does about it, and the test,
-run or pending row that covers it. Figures come from the sign-off run of
+finding R37, which the bias revision of the third cut answers, the finding
+R45 on the extracted cells and the port conditions, and the cases of the
+second review of the plan (C1 to C4) into the project. Each row names the
+failing case, its severity, what the stage does about it, and the test, run
+or pending row that covers it. Figures come from the sign-off run of
 ``signoff run signoff/dca.toml`` unless a row names another command. The
 first cut and its figures are described in ``doc/first_cut.rst``, the
 attempts of the second and third cuts in ``doc/settling_attempts.rst``, the
@@ -408,6 +409,13 @@ The findings of the architecture review are listed in the following table.
        the 16-pulse burst, and the third cut has no such rail.
      - ``make sim BENCH=burst_rail CORNER=C
        NETLIST=netlist/attempts/6/dca.spice`` (``vlow_rise_mv``).
+   * - R45
+     - high
+     - Extracted unit and switch cells raise the bursts above 6 mA.
+       Documents omitted the carrier drive, output load, IBIAS level and
+       carrier-pin power-down current.
+     - The documents state them. Row 6 stays pending.
+     - Pending row ``dca:spec:active_current``.
 
 3. Cases of the second review
 =============================

@@ -98,10 +98,13 @@ The ports are those of the first cut and are listed in the following table.
      - 1.2 V ± 10 %, ground and substrate
    * - INP, INN
      - input
-     - carrier, common mode VDD − 0.15 V
+     - carrier, a sine of 0.15 V peak a side (0.3 V differential peak) from
+       50 Ω a side, common mode VDD − 0.15 V. Rows 1 and 2 hold with this
+       drive. A smaller carrier loses the swing, and a higher source
+       resistance loses the bandwidth.
    * - OUTP, OUTN
      - output
-     - into 100 Ω differential
+     - into 100 Ω differential, with 100 fF from each output to VSS
    * - D0 to D7
      - input
      - code, CMOS; a bit of weight 2^k drives 2^k tail switches, clamps and
@@ -111,7 +114,9 @@ The ports are those of the first cut and are listed in the following table.
      - high turns the stage off
    * - IBIAS
      - input
-     - 54 µA sourced into the pin, 0 in power-down
+     - 54 µA sourced into the pin, 0 in power-down. The pin is the gate of
+       the bias loop's follower and sits close to VDD at ss and ss_cold. The
+       source must hold 54 µA there with little voltage across it.
    * - VX
      - input
      - 0.30 V ± 10 mV

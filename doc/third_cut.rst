@@ -57,7 +57,8 @@ new, and every other part of the stage is that of the second cut.
 The ports are those of the second cut. The code pins load the envelope
 memory's output drivers with the capacitances in the next table, each the
 positive charge into the pin per rising edge divided by VDD in the 16-pulse
-burst (sign-off run of section 4).
+burst (sign-off run of section 4). These are the schematic cells' figures.
+The extracted unit and switch cells load each pin more.
 
 .. list-table::
    :header-rows: 1
@@ -209,7 +210,8 @@ samples run the short step sequence of ``bench/step.tcl`` (0, 255, 0, 1, 0,
      - ≤ 6 mA
      - 5.93
      - ff_hot
-     - met
+     - met with the schematic cells, missed with the extracted unit and
+       switch cells
    * - active_current_static
      - ≤ 6 mA
      - 4.80
@@ -396,7 +398,9 @@ of section 4.
      - −76.8
      - 1.026
 
-The bursts draw 5.63 to 5.93 mA, worst at ff_hot, 1.2 % inside the row.
+With the schematic cells the bursts draw 5.63 to 5.93 mA, worst at ff_hot.
+With the extracted unit and switch cells they draw more than 6 mA at every
+corner, so the row is missed.
 
 The charge a unit toggle is compared with a hand count in the next table,
 at tt. The burst sequence toggles 598 units in each pulse of seven samples,
@@ -472,8 +476,9 @@ opens the isolation switch between the bias loop's output NREF and the bias
 node NBIAS, and the dump switches' gates are pulled low. The reference
 current is held at zero by the bias generator. NBIAS keeps its charge on 21
 pF of MOS capacitor and 46 pF of unit gates (tt), so that the units restart
-at their working current when PD falls, and the stage draws only its
-leakage, at most 0.030 µA (row powerdown_current, ff_hot).
+at their working current when PD falls, and the VDD pin draws only its
+leakage, at most 0.030 µA (row powerdown_current, ff_hot). The gate current
+of the carrier pins is not counted.
 
 This revision of the third cut changes two devices of the bias, and the
 reasons are given in section 6.3. The following table lists them.

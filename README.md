@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The digitally controlled amplitude stage (DCA) sets the envelope of an impulse-radio UWB pulse. It is a resistively loaded NMOS differential pair split into eight binary-weighted segments that share 120 Ω loads. Each segment sits over its bit's current cell of 18 µA units, and a PMOS clamp holds the tail of an off segment 0.30 V below the supply. The code pins drive the tail switches and the clamps through a resistor of about 8 kΩ a unit, which delays them without drawing charge, and one inverter a unit drives the dump switches. The schematic is `netlist/dca.spice`, the third cut with a revised bias. In power-down a thick-oxide header cuts the switched supply and the bias node keeps its charge, so the stage draws at most 0.030 µA and, after a power-down of up to 1 µs between pulses, has its output within 1 % in 19 ns and its clamp level in 304 ns. Its first central cells, the unit current source and the unit steering-switch pair, are drawn in `layout/draw.py`. The benches in `bench/` measure every row of the specification, which is locked in `signoff/dca.limits.toml`. The settling limit is 40 % of the shortest sample duration τmin, which the envelope study in `envelope/` computes from the IEEE 802.15.4 channel masks and writes to `envelope/tau_min.spice`. The device tables and the matching fit in `gmid/`, from which the sizer will size the stage, are built from ngspice runs of the kit's models. `doc/third_cut.rst` reports the third cut against that specification, `doc/settling_attempts.rst` the attempts from which the second and third cuts were chosen and the bound on settling, `doc/second_cut.rst` and `doc/first_cut.rst` the earlier cuts, `doc/envelope_study.rst` the envelope study and `doc/devices.rst` the device tables.
+The digitally controlled amplitude stage (DCA) sets the envelope of an impulse-radio UWB pulse. It is a resistively loaded NMOS differential pair split into eight binary-weighted segments that share 120 Ω loads. Each segment sits over its bit's current cell of 18 µA units, and a PMOS clamp holds the tail of an off segment 0.30 V below the supply. The code pins drive the tail switches and the clamps through a resistor of about 8 kΩ a unit, which delays them without drawing charge, and one inverter a unit drives the dump switches. The schematic is `netlist/dca.spice`, the third cut with a revised bias. In power-down a thick-oxide header cuts the switched supply and the bias node keeps its charge, so the VDD pin draws at most 0.030 µA. The carrier pins hold the gates of the pair and the neutralisers, which draw more from the carrier's driver in power-down, and that current is not in this figure. After a power-down of up to 1 µs between pulses, the stage has its output within 1 % in 19 ns and its clamp level in 304 ns. Its first central cells, the unit current source and the unit steering-switch pair, are drawn in `layout/draw.py`. The benches in `bench/` measure every row of the specification, which is locked in `signoff/dca.limits.toml`. The settling limit is 40 % of the shortest sample duration τmin, which the envelope study in `envelope/` computes from the IEEE 802.15.4 channel masks and writes to `envelope/tau_min.spice`. The device tables and the matching fit in `gmid/`, from which the sizer will size the stage, are built from ngspice runs of the kit's models. `doc/third_cut.rst` reports the third cut against that specification, `doc/settling_attempts.rst` the attempts from which the second and third cuts were chosen and the bound on settling, `doc/second_cut.rst` and `doc/first_cut.rst` the earlier cuts, `doc/envelope_study.rst` the envelope study and `doc/devices.rst` the device tables.
 
 ## 2. Use
 
