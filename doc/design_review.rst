@@ -411,7 +411,8 @@ The findings of the architecture review are listed in the following table.
        NETLIST=netlist/attempts/6/dca.spice`` (``vlow_rise_mv``).
    * - R45
      - high
-     - Extracted unit and switch cells raise the bursts above 6 mA.
+     - Extracted unit and switch cells raise the bursts above 6 mA
+       (uncommitted run).
        Documents omitted the carrier drive, output load, IBIAS level and
        carrier-pin power-down current.
      - The documents state them. Row 6 stays pending.
